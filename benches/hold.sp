@@ -1,0 +1,98 @@
+Becwell hold noise margin in sleep
+* ==============================================================================
+* hold.sp          Hold noise margin of one cell in sleep
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies and sleep controls
+* ------------------------------------------------------------------------------
+VDD       vdd        0  {vdd}
+VHDR      hdr_src    0  0
+VFTR      ftr_src    0  0
+RHDR      hdr_src    hdr_en  1k
+RFTR      ftr_src    ftr_en  1k
+* The periphery is collapsed, so VDDP is held at 0 V.
+VDDP      vddp       0  0
+
+XSWITCH   hdr_en ftr_en vdd vddp vvss 0 power_switch
+
+* ------------------------------------------------------------------------------
+* Cell under test
+* ------------------------------------------------------------------------------
+* The core of bitcell10t is repeated here device for device, because the noise
+* sources must sit inside its loop. The read port only loads QB and is left out.
+* Both write bitlines are held at 0 V, which pulls hardest on the high node.
+XPU_Q     q     qb_in  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPU_QB    qb    q_in   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD_Q     q     qb_in  vvss  0    sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XPD_QB    qb    q_in   vvss  0    sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XAX_Q     0     0      q     0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAX_QB    0     0      qb    0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Series noise sources
+* ------------------------------------------------------------------------------
+* A positive noise voltage pushes a stored 1 toward 0. The ramp starts far
+* enough out that only the stored 1 exists, so the operating point is unique.
+VNOISE    noise  0  pwl(0 -0.9 1u -0.9 10u 0 36m 0.9)
+EQ        q_in   q  noise 0  -1
+EQB       qb_in  qb noise 0   1
+
+* ------------------------------------------------------------------------------
+* Rest of the array, 2047 cells lumped
+* ------------------------------------------------------------------------------
+* Only the core devices on VDD and VVSS are kept, with their gates on the rails
+* of the stored state so that the lumped copy can never sit metastable. Access
+* devices to the bitlines are left out, so nothing but the switch drains VVSS
+* and its level is not underestimated.
+XARR_PUQ  array_q  vvss  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2047
+XARR_PUQB array_qb vdd   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2047
+XARR_PDQ  array_q  vvss  vvss  0    sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 m=2047
+XARR_PDQB array_qb vdd   vvss  0    sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 m=2047
+
+.nodeset v(vvss)=0.4
+
+* ------------------------------------------------------------------------------
+* Margin ramps
+* ------------------------------------------------------------------------------
+* A DC sweep loses the stored state between points here, so the noise is
+* ramped instead. Near the flip the cell draws crowbar current that lifts VVSS
+* with a time constant of up to a few ms, and the 36 ms ramp lets VVSS follow,
+* which lands within about 1 mV of a ten times slower ramp. A missing flip
+* leaves its measure undefined, so the run fails instead of printing a margin.
+.control
+save v(q) v(qb) v(vvss) v(noise)
+
+tran 1u 36m 0 18u
+let diff = v(q) - v(qb)
+meas tran noise_one find v(noise) when diff=0 fall=1
+meas tran vvss_flip find v(vvss) when diff=0 fall=1
+meas tran vvss_rest find v(vvss) when v(noise)=0 rise=1
+set margin_one = "$&noise_one"
+set level = "$&vvss_rest"
+set level_flip = "$&vvss_flip"
+
+* Reverse the sense so the ramp starts from a stored 0
+alter EQ gain=1
+alter EQB gain=-1
+tran 1u 36m 0 18u
+let diff = v(q) - v(qb)
+meas tran noise_zero find v(noise) when diff=0 rise=1
+set margin_zero = "$&noise_zero"
+
+let one_mv = 1000 * $margin_one
+let zero_mv = 1000 * $margin_zero
+let hnm = one_mv
+if zero_mv < one_mv
+  let hnm = zero_mv
+end
+let vvss_sleep = 1000 * $level
+let vvss_at_flip = 1000 * $level_flip
+echo "hnm_one_mv = $&one_mv"
+echo "hnm_zero_mv = $&zero_mv"
+echo "hnm_mv = $&hnm"
+echo "vvss_mv = $&vvss_sleep"
+echo "vvss_flip_mv = $&vvss_at_flip"
+.endc
+
+.end

@@ -1,0 +1,375 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# macro_parts.py          Host sequences, array slice and expected words
+# ==============================================================================
+"""Writes the repeated parts of benches/macro.sp (the host's sources and the
+16-column slice) and the words that the host must capture. The outputs are
+committed; regenerate them with `make bench-parts`."""
+
+import argparse
+import csv
+import sys
+from dataclasses import dataclass
+
+ROWS = (126, 127)
+BITS = 16
+CHECKER = 0xAAAA
+INVERSE = 0x5555
+INITIAL = {127: CHECKER, 126: INVERSE}
+EDGE_NS = 0.1
+FIRST_EDGE_NS = 50.0
+SETTLE_NS = 5.0
+
+
+@dataclass
+class Cycle:
+    """One clock period that starts on a rising edge; SLEEP is the level sampled on that edge."""
+    period_ns: float
+    sleep: int = 0
+    op: str = "idle"            # idle, read, write
+    row: int = 127
+    word: int = 0
+    stop_ns: float = 0.0        # extra low time after this period, CLK stopped
+    reset: int = 1              # RST_N level from just after the previous edge
+    note: str = ""
+
+
+def read(period, row, note="", sleep=0):
+    return Cycle(period, sleep=sleep, op="read", row=row, note=note)
+
+
+def write(period, row, word, note=""):
+    return Cycle(period, op="write", row=row, word=word, note=note)
+
+
+def idle(period, sleep=0, stop_ns=0.0, reset=1, note=""):
+    return Cycle(period, sleep=sleep, stop_ns=stop_ns, reset=reset, note=note)
+
+
+# ------------------------------------------------------------------------------
+# Scenarios
+# ------------------------------------------------------------------------------
+def main_sequence():
+    """Deep sleep, wake at 10 MHz, then the 25 MHz pattern, a sleep and a wake."""
+    slow, fast = 100.0, 40.0
+    cycles = [
+        idle(slow, sleep=1, reset=0, note="reset held"),
+        idle(slow, sleep=1, note="reset released"),
+        idle(slow, sleep=1),
+        idle(slow, sleep=1, note="asleep, SLEEP falls after this edge"),
+        read(slow, 127, "first read after deep sleep at 10 MHz"),
+        read(slow, 126),
+        write(fast, 127, INVERSE, "inverse into row 127"),
+        write(fast, 126, CHECKER),
+        read(fast, 127),
+        read(fast, 126),
+        write(fast, 127, CHECKER, "write row 127 then read row 126"),
+        read(fast, 126, "row 126 must not have taken row 127's word"),
+        read(fast, 127),
+        write(fast, 126, 0x0000),
+        read(fast, 126, "all-zero word, read energy"),
+        idle(fast),
+        write(fast, 126, INVERSE),
+        read(fast, 127, "read on the edge that samples SLEEP high", sleep=1),
+        idle(fast, sleep=1),
+        idle(fast, sleep=1, stop_ns=400.0, note="CLK stopped after the second edge"),
+        idle(fast, sleep=1, note="SLEEP falls after this edge"),
+        read(fast, 127, "first read after a short sleep"),
+        read(fast, 126),
+        idle(fast),
+    ]
+    return cycles
+
+
+def deep_wake_fast():
+    """Deep sleep, wake at 25 MHz straight into a read and a write."""
+    slow, fast = 100.0, 40.0
+    return [
+        idle(slow, sleep=1, reset=0, note="reset held"),
+        idle(slow, sleep=1, note="reset released"),
+        idle(slow, sleep=1),
+        idle(fast, sleep=1, note="asleep, SLEEP falls after this edge"),
+        read(fast, 127, "first read after deep sleep at 25 MHz"),
+        write(fast, 126, CHECKER),
+        read(fast, 126),
+        read(fast, 127),
+        idle(fast),
+    ]
+
+
+SCENARIOS = {1: main_sequence, 2: deep_wake_fast}
+
+
+# ------------------------------------------------------------------------------
+# Timing
+# ------------------------------------------------------------------------------
+def edges(cycles):
+    """Rising edge time of each cycle, and the end time."""
+    times, now = [], FIRST_EDGE_NS
+    for cycle in cycles:
+        times.append(now)
+        now += cycle.period_ns + cycle.stop_ns
+    return times, now
+
+
+def asleep_windows(cycles, times):
+    """Spans with ISO high: from reset, or from 5 ns after entry edge 2, until SLEEP falls."""
+    windows, first = [], None
+    for index, cycle in enumerate(cycles + [Cycle(0.0)]):
+        if cycle.sleep and first is None:
+            first = index
+        elif not cycle.sleep and first is not None:
+            if first == 0:
+                windows.append((0.0, times[index - 1] + 1.0))
+            elif index - first >= 3:
+                windows.append((times[first + 2] + SETTLE_NS, times[index - 1] + 1.0))
+            first = None
+    return windows
+
+
+def check_protocol(cycles):
+    """Accesses only where the sequencer allows them, and CLK stops only where the pins allow."""
+    awake = False
+    entry_edges = 0
+    for index, cycle in enumerate(cycles):
+        awake_before = awake
+        if cycle.sleep:
+            entry_edges = entry_edges + 1 if not awake_before and entry_edges else 1
+            awake = False
+        else:
+            awake, entry_edges = True, 0
+        access_allowed = (not cycle.sleep) or (awake_before and entry_edges == 1)
+        if cycle.op != "idle" and not access_allowed:
+            raise ValueError(f"cycle {index}: {cycle.op} while the macro is not awake")
+        if cycle.stop_ns and not (cycle.sleep and entry_edges >= 3):
+            raise ValueError(f"cycle {index}: CLK stops before the second edge after SLEEP was sampled high")
+
+
+def expected_reads(cycles, times):
+    """(capture time, word, note) for every read, from a model of the two real rows."""
+    rows = dict(INITIAL)
+    captures = []
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "write":
+            rows[cycle.row] = cycle.word
+        elif cycle.op == "read":
+            if index + 1 >= len(cycles):
+                raise ValueError("a read needs one more edge to be captured")
+            captures.append((times[index + 1] + SETTLE_NS, rows[cycle.row], cycle.note, times[index]))
+    return captures
+
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+def clock_points(cycles, times, end):
+    points = [(0.0, 0)]
+    for cycle, start in zip(cycles, times):
+        high_end = start + cycle.period_ns / 2
+        points += [(start, 0), (start + EDGE_NS, 1), (high_end, 1), (high_end + EDGE_NS, 0)]
+    points.append((end, 0))
+    return points
+
+
+def level_points(levels, change_times):
+    """A level source that takes levels[k] from change_times[k]."""
+    points = [(0.0, levels[0])]
+    for level, previous, at in zip(levels[1:], levels, change_times[1:]):
+        if level != previous:
+            points += [(at, previous), (at + EDGE_NS * 5, level)]
+    return points
+
+
+def host_sources(cycles, times, end):
+    """Waveform of every host source. Flop inputs change half a period before their edge."""
+    half_before = [start - cycle.period_ns / 2 for cycle, start in zip(cycles, times)]
+    half_before[0] = 0.0
+    after_edge = [0.0] + [start + 1.0 for start in times[:-1]]
+
+    def bits(values, width):
+        return [[(value >> bit) & 1 for value in values] for bit in range(width)]
+
+    sources = {"clk": clock_points(cycles, times, end)}
+    sources["sleep"] = level_points([cycle.sleep for cycle in cycles], after_edge)
+    sources["rst_n"] = level_points([cycle.reset for cycle in cycles], after_edge)
+    sources["cen"] = level_points([0 if cycle.op != "idle" else 1 for cycle in cycles], half_before)
+    sources["wen"] = level_points([0 if cycle.op == "write" else 1 for cycle in cycles], half_before)
+
+    # Address and data hold their last values through idle cycles.
+    addresses, words, address, word = [], [], 127, 0
+    for cycle in cycles:
+        if cycle.op != "idle":
+            address = cycle.row
+        if cycle.op == "write":
+            word = cycle.word
+        addresses.append(address)
+        words.append(word)
+    for bit, levels in enumerate(bits(addresses, 7)):
+        sources[f"a{bit}"] = level_points(levels, half_before)
+    for bit, levels in enumerate(bits(words, BITS)):
+        sources[f"d{bit}"] = level_points(levels, half_before)
+    return sources
+
+
+def pwl(points):
+    body = " ".join(f"{time:.3f}n {'{vdd}' if level else '0'}" for time, level in points)
+    return f"PWL({body})"
+
+
+# ------------------------------------------------------------------------------
+# Array slice
+# ------------------------------------------------------------------------------
+OTHER_ROWS = 126
+PER_CELL_FF = {"rbl_ground": 0.25, "rbl_shield": 0.2, "rbl_neighbour": 0.02, "wbl_ground": 0.25}
+UNSELECTED_CELL = {"WWL": "0", "RWL": "0", "RWLB": "vddp", "VDD": "vdd", "VVSS": "vvss", "VSS": "0",
+                   "WBL": "wbl_{c}", "WBLB": "wblb_{c}", "RBL": "rbl_{c}",
+                   "Q": "lq_{c}", "QB": "lqb_{c}", "X": "lx_{c}", "Y": "ly_{c}"}
+ROW_INPUTS = {"PA": "pa", "PB": "pb", "WLEN_R": "wlen_r_far", "WLEN_W": "wlen_w_far"}
+
+
+def subcircuit_devices(path, name):
+    """(instance, [drain, gate, source, body], model, parameters) of each device in a subcircuit."""
+    devices, inside = [], False
+    with open(path) as netlist:
+        for line in netlist:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if inside and words[0].startswith("+"):
+                raise ValueError(f"{path}: continuation lines are not read here; write each device on one line")
+            if words[0].lower() == ".subckt":
+                inside = words[1] == name
+            elif words[0].lower() == ".ends":
+                inside = False
+            elif inside and words[0][0] in "Xx":
+                devices.append((words[0][1:], words[1:5], words[5], " ".join(words[6:])))
+    if not devices:
+        raise ValueError(f"no devices in subcircuit {name} of {path}")
+    return devices
+
+
+def lumped(prefix, devices, nets, count):
+    """Each device repeated count times by m, its nets renamed."""
+    return [f"X{prefix}_{instance} {' '.join(nets[pin] for pin in pins)} {model} {parameters} m={count}"
+            for instance, pins, model, parameters in devices]
+
+
+def row_driver_loads(devices, line, net, count):
+    """Gate loads of the unselected row drivers on one input line, drains on their own rail."""
+    loads = []
+    for instance, (drain, gate, source, body), model, parameters in devices:
+        if gate == line:
+            rail = "vddp" if "pfet" in model else "0"
+            loads.append(f"Xload_{net}_{instance} {rail} {net} {rail} {rail} {model} {parameters} m={count}")
+    return loads
+
+
+def slice_lines(cell_path="cells/bitcell10t.spice", driver_path="cells/row_driver.spice"):
+    """Sixteen columns with rows 126 and 127 real and the other rows lumped."""
+    cell_devices = subcircuit_devices(cell_path, "bitcell10t")
+    driver_devices = subcircuit_devices(driver_path, "row_driver")
+    lines = ["* macro_slice.inc: generated by benches/macro_parts.py; do not edit",
+             "* The unselected rows of each column are one lumped cell of kit devices with m=126,",
+             "* storing 0, with RWL and WWL low and RWLB on VDDP as their row drivers hold them."]
+    cells = 128
+    for c in range(BITS):
+        lines.append(f"* column {c}")
+        lines.append(f"Xpch_{c} rbl_{c} pch_b vddp rbl_precharge")
+        lines.append(f"Xsense_{c} rbl_{c} sae iso q_{c} vddp vdd 0 sense_skewed")
+        lines.append(f"Xwrite_{c} d_{c} we_far lat wbl_{c} wblb_{c} vddp 0 write_driver")
+        for row in ROWS:
+            lines.append(f"Xcell_{row}_{c} wbl_{c} wblb_{c} rbl_{c} wwl_{row} rwl_{row} rwlb_{row} vdd vvss 0 bitcell10t")
+        nets = {pin: net.format(c=c) for pin, net in UNSELECTED_CELL.items()}
+        lines += lumped(f"lump_{c}", cell_devices, nets, OTHER_ROWS)
+        lines.append(f"Crbl_{c} rbl_{c} 0 {cells * PER_CELL_FF['rbl_ground']:.2f}f")
+        lines.append(f"Crbl_wbl_{c} rbl_{c} wbl_{c} {cells * PER_CELL_FF['rbl_shield']:.2f}f")
+        lines.append(f"Crbl_wblb_{c} rbl_{c} wblb_{c} {cells * PER_CELL_FF['rbl_shield']:.2f}f")
+        if c + 1 < BITS:
+            lines.append(f"Crbl_rbl_{c} rbl_{c} rbl_{c + 1} {cells * PER_CELL_FF['rbl_neighbour']:.2f}f")
+        lines.append(f"Cwbl_{c} wbl_{c} 0 {cells * PER_CELL_FF['wbl_ground']:.2f}f")
+        lines.append(f"Cwblb_{c} wblb_{c} 0 {cells * PER_CELL_FF['wbl_ground']:.2f}f")
+        lines.append(f"Xcapture_{c} clk q_{c} 0 0 vhost vhost qc_{c} sky130_fd_sc_hd__dfxtp_1")
+
+    lines.append("* predecode lines, estimated as 350 um of wire across the rows in one pi section")
+    for stem, count in (("pa", 8), ("pb", 16)):
+        for line in range(count):
+            lines.append(f"Rwire_{stem}_{line} {stem}_near_{line} {stem}_{line} 312")
+            lines.append(f"Cwire_{stem}_near_{line} {stem}_near_{line} 0 35f")
+            lines.append(f"Cwire_{stem}_{line} {stem}_{line} 0 35f")
+
+    lines.append("* gate loads of the 126 unselected row drivers; rows 126 and 127 are real")
+    for pin, stem in ROW_INPUTS.items():
+        if stem.startswith("wlen"):
+            lines += row_driver_loads(driver_devices, pin, stem, OTHER_ROWS)
+    for line in range(8):
+        real = sum(1 for row in ROWS if row % 8 == line)
+        lines += row_driver_loads(driver_devices, "PA", f"pa_{line}", 16 - real)
+    for line in range(16):
+        real = sum(1 for row in ROWS if row // 8 == line)
+        lines += row_driver_loads(driver_devices, "PB", f"pb_{line}", 8 - real)
+
+    lines.append("* stored words at the start of deep sleep, low nodes at the VVSS of deep sleep")
+    for row in ROWS:
+        for c in range(BITS):
+            high, low = ("q", "qb") if (INITIAL[row] >> c) & 1 else ("qb", "q")
+            lines.append(f".ic v(xcell_{row}_{c}.{high})={{vdd}} v(xcell_{row}_{c}.{low})={{vvss_deep}}")
+    for c in range(BITS):
+        lines.append(f".ic v(lq_{c})={{vvss_deep}} v(lqb_{c})={{vdd}}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+def write_outputs(include_path, slice_path, expected_path):
+    built = {}
+    for number, make in SCENARIOS.items():
+        cycles = make()
+        check_protocol(cycles)
+        times, end = edges(cycles)
+        built[number] = (cycles, times, end, host_sources(cycles, times, end))
+
+    lines = ["* macro_stimulus.inc: generated by benches/macro_parts.py; do not edit",
+             "* Host sources of both scenarios, chosen by the parameter scenario (1 or 2)."]
+    for number, (_, _, end, _) in built.items():
+        lines.append(f".csparam stop_{number} = {end:.3f}n")
+    for name in built[1][3]:
+        for number, (_, _, _, sources) in built.items():
+            lines.append(f"Vhost_{name}_{number} host_{name}_{number} 0 {pwl(sources[name])}")
+        lines.append(f"Bhost_{name} host_{name} 0 V = v(host_{name}_1)*(2-{{scenario}}) + v(host_{name}_2)*({{scenario}}-1)")
+    with open(include_path, "w") as include:
+        include.write("\n".join(lines) + "\n")
+
+    with open(slice_path, "w") as slice_file:
+        slice_file.write("\n".join(slice_lines()) + "\n")
+
+    with open(expected_path, "w", newline="") as expected:
+        expected.write("# macro_expected.csv: generated by benches/macro_parts.py; do not edit\n")
+        table = csv.writer(expected)
+        table.writerow(["scenario", "kind", "time_ns", "word", "access_ns", "note"])
+        for number, (cycles, times, _, _) in built.items():
+            for capture, word, note, access in expected_reads(cycles, times):
+                table.writerow([number, "read", f"{capture:.3f}", f"{word:04x}", f"{access:.3f}", note])
+            for start, stop in asleep_windows(cycles, times):
+                table.writerow([number, "asleep", f"{start:.3f}", "", f"{stop:.3f}", "ISO high, Q must stay low"])
+            for index, cycle in enumerate(cycles):
+                if index and cycles[index - 1].sleep and not cycle.sleep:
+                    table.writerow([number, "wake", f"{times[index - 1] + 1.0:.3f}", "", f"{times[index]:.3f}", "SLEEP falls"])
+                if "read energy" in cycle.note:
+                    start = times[index] + cycle.period_ns / 2
+                    stop = times[index + 1] + cycles[index + 1].period_ns / 2
+                    table.writerow([number, "energy", f"{start:.3f}", "", f"{stop:.3f}", "falling edge to falling edge"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("stimulus")
+    parser.add_argument("slice")
+    parser.add_argument("expected")
+    args = parser.parse_args(argv)
+    write_outputs(args.stimulus, args.slice, args.expected)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,45 @@
+* ==============================================================================
+* power_switch.spice          Periphery header, array footer and sleep clamp
+* ==============================================================================
+
+.subckt power_switch HDR_EN FTR_EN VDD VDDP VVSS VSS
+
+* At 25 MHz the first access starts one period after SLEEP falls, so VDDP and
+* VVSS must settle within 40 ns of HDR_EN and FTR_EN rising at every corner,
+* with the inrush ramps included.
+
+* ------------------------------------------------------------------------------
+* Periphery header
+* ------------------------------------------------------------------------------
+* 120 um keeps the drop under 5% while 16 read bitlines precharge at once.
+* At L=0.15 an off pfet_01v8 leaks near 320 pA/um at tt, so the header is drawn
+* at L=0.18, which cuts that to about 5 pA/um for 16% more on-resistance.
+XHDR      VDDP header_gate VDD VDD sky130_fd_pr__pfet_01v8 w=5.00 l=0.18 m=24 ad=1.4500 as=1.4500 pd=10.58 ps=10.58
+
+* ------------------------------------------------------------------------------
+* Array footer and sleep clamp
+* ------------------------------------------------------------------------------
+* 40 um holds the drop under 20 mV while 16 cells of a row flip in a write.
+XFTR      VVSS footer_gate VSS VSS sky130_fd_pr__nfet_01v8 w=5.00 l=0.15 m=8  ad=1.4500 as=1.4500 pd=10.58 ps=10.58
+* The diode sets VVSS in sleep from the array leakage. A long, narrow device
+* keeps VVSS near 0.4 V at tt and under 0.6 V at the cold corners.
+XCLAMP    VVSS VVSS        VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=1.00      ad=0.2900 as=0.2900 pd=2.58  ps=2.58
+
+* ------------------------------------------------------------------------------
+* Header gate driver, always on
+* ------------------------------------------------------------------------------
+* The long pull-down ramps the header gate over several ns to limit inrush.
+XHDR_P    header_gate HDR_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHDR_N    header_gate HDR_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Footer gate driver, always on
+* ------------------------------------------------------------------------------
+XFTRB_P   footer_gate_b FTR_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFTRB_N   footer_gate_b FTR_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The long pull-up ramps the footer gate so VVSS discharges without a spike.
+* It also sits off across VDD through every sleep, where L=0.5 leaks little.
+XFTR_P    footer_gate footer_gate_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFTR_N    footer_gate footer_gate_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends power_switch
