@@ -61,11 +61,36 @@ edge of CLK.
 
 ## 3. Results
 
-The table gives the figures of the specification's rows from the run named
-below it. Every transistor figure comes from the schematic: no block is drawn
-yet, and wire loads are estimates.
+The table below gives the specification's rows with their figures. Every
+transistor figure comes from the schematic, because no block is drawn yet and
+wire loads are estimates. The figures come from `signoff run signoff/becwell.toml`, run by `.ci/run` in
+a clean clone on 2026-12-23, which ended SIGNOFF OPEN with every open item in
+the pending list. The column headed tt gives each bench's figure at the
+typical corner (1.8 V, 27 C), and the next column the worst over the corners
+that the row names. Each hold figure is the worst of 20 mismatch samples.
 
-RESULTS_TABLE
+| Row                      | Figure                   | Limit     | tt      | Worst of the row        | Status        |
+|--------------------------|--------------------------|-----------|---------|-------------------------|---------------|
+| function_typical         | macro.errors             | 0 bits    | 0       | 0 (tt)                  | met           |
+| function                 | macro.errors             | 0 bits    | 0       | 0 (all five corners)    | met           |
+| read_access              | column.t_access_ns       | 10 ns     | 1.42    | 2.47 (ss_cold)          | met           |
+| read_one_margin          | column.read1_margin_mv   | 300 mV    | 752     | 590 (ff_hot, 1.62 V)    | met           |
+| read_one_margin_mismatch | column.read1_margin_mv   | 300 mV    |         | 576 (ff_hot, 1.62 V)    | met           |
+| retention_hnm            | hold.hnm_mv              | 120 mV    | 522     | 395 (sf_cold)           | met           |
+| sleep_current            | sleep.i_sleep_na         | 150 nA    | 17.0    | 17.0 (tt)               | met           |
+| wake_time                | macro.t_wake_ns          | 200 ns    | 151.5   | 152.6 (ss_cold)         | met           |
+| read_energy              | macro.read_energy_pj     | 20 pJ     | 11.9    | 11.9 (tt)               | met           |
+| clamp_settled            | sleep.drift_mv           | 5 mV      | 0.0001  | 0.028 (ss_cold)         | met           |
+| model_agreement          | model.read1_error_mv     | 30 mV     |         |                         | not built     |
+| read_one_margin_512      | model.read1_margin_512_mv | 100 mV (stretch) |  |                         | not built     |
+| sequencer_bench, sequencer_reset | sequencer_sim    | 0         |         |                         | not built     |
+| sequencer_routed, sequencer_slack_slow, sequencer_slack_fast | sequencer_flow | 0 | |              | not built     |
+
+Limits are maxima for errors, time, current, energy and drift, and minima for
+margins. In the same run the macro bench woke from deep sleep at 25 MHz with
+no bit wrong at every corner (62.6 ns to the first correct read at ss_cold),
+the highest Q pin while isolated was 20 mV (sf_cold), and VVSS settled at
+329 mV in sleep at tt while VDDP fell to 5 mV.
 
 ## 4. Tools and commands
 
