@@ -4,28 +4,44 @@
 """The hold, sleep and column benches repeat devices of bitcell10t and row_driver
 as lumped kit devices. A resize of a block must reach every copy."""
 
+import importlib.util
 import os
-import re
 
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+spec = importlib.util.spec_from_file_location("macro_parts", os.path.join(ROOT, "benches", "macro_parts.py"))
+macro_parts = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(macro_parts)
 
-def devices(path):
-    """{instance: (model, w, l)} of every kit MOS line in a file."""
+
+def sizes(model, parameters):
+    """Model and every instance parameter but m, which only the lumped copy carries."""
+    pairs = dict(word.split("=", 1) for word in parameters.split())
+    pairs.pop("m", None)
+    return model, pairs
+
+
+def block(name):
+    path = os.path.join(ROOT, "cells", f"{name}.spice")
+    return {f"X{instance}": sizes(model, parameters)
+            for instance, _, model, parameters in macro_parts.subcircuit_devices(path, name)}
+
+
+def bench_devices(path):
+    """{instance: sizes} of every kit device line in a bench deck."""
     found = {}
     with open(os.path.join(ROOT, path)) as source:
         for line in source:
             words = line.split()
-            if len(words) > 5 and words[0].upper().startswith("X") and words[5].startswith("sky130_fd_pr__"):
-                sizes = dict(re.findall(r"(\w+)=([\d.]+)", line))
-                found[words[0]] = (words[5], float(sizes["w"]), float(sizes["l"]))
+            if len(words) > 5 and words[0][0] in "Xx" and words[5].startswith("sky130_fd_pr__"):
+                found[words[0]] = sizes(words[5], " ".join(words[6:]))
     return found
 
 
-CELL = devices("cells/bitcell10t.spice")
-ROW = devices("cells/row_driver.spice")
+CELL = block("bitcell10t")
+ROW = block("row_driver")
 
 ARRAY_ROLES = {"PUQ": "XPU_Q", "PUQB": "XPU_QB", "PDQ": "XPD_Q", "PDQB": "XPD_QB", "AXQ": "XAX_Q",
                "AXQB": "XAX_QB", "MR1": "XMR1", "MR2": "XMR2", "MR3": "XMR3", "MR4": "XMR4"}
@@ -44,7 +60,7 @@ COPIES = [
 
 @pytest.mark.parametrize("bench, expected", COPIES, ids=[f"{bench}:{index}" for index, (bench, _) in enumerate(COPIES)])
 def test_lumped_copies_match_the_block(bench, expected):
-    found = devices(bench)
+    found = bench_devices(bench)
     for name, size in expected.items():
         assert name in found, f"{bench}: {name} is missing"
         assert found[name] == size, f"{bench}: {name} is {found[name]}, the block has {size}"

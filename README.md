@@ -63,9 +63,9 @@ edge of CLK.
 
 The table below gives the specification's rows with their figures. Every
 transistor figure comes from the schematic, because no block is drawn yet and
-wire loads are estimates. The figures come from `signoff run signoff/becwell.toml`, run by `.ci/run` in
-a clean clone on 2026-12-23, which ended SIGNOFF OPEN with every open item in
-the pending list. The column headed tt gives each bench's figure at the
+wire loads are estimates. The figures come from
+`signoff run signoff/becwell.toml`, run by `.ci/run` in a clean clone on
+2026-12-23, which ended SIGNOFF OPEN with every open item in the pending list. The column headed tt gives each bench's figure at the
 typical corner (1.8 V, 27 C), and the next column the worst over the corners
 that the row names. Each hold figure is the worst of 20 mismatch samples.
 
