@@ -11,9 +11,9 @@ SC_HD    := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 LIBERTY  := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl decoder bench-parts test unit signoff clean
+.PHONY: all setup rtl decoder bench-parts test unit signoff clean sleep-curve crossings hold-spread
 
-all: rtl
+all: rtl layout
 
 # ------------------------------------------------------------------------------
 # Sequencer netlist
@@ -29,6 +29,18 @@ build/rtl/sequencer_synth.json: rtl/sequencer.sv scripts/synth_sequencer.ys buil
 
 build/rtl/sequencer.spice: build/rtl/sequencer_synth.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice sequencer $@
+
+# ------------------------------------------------------------------------------
+# Drawn bitcell and tile, and the tile's picture
+# ------------------------------------------------------------------------------
+.PHONY: layout layout-png
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout:
+	$(LAYOUT_PYTHON) layout/bitcell_tile.py build/gds
+
+layout-png: layout
+	klayout -zz -r layout/tile_png.py -rd gds=build/gds/bitcell_tile.gds -rd png=doc/bitcell_tile.png
 
 # ------------------------------------------------------------------------------
 # Full row decoder (committed, regenerated and compared by the tests)
@@ -61,6 +73,18 @@ signoff: setup all
 	exit $$status
 
 test: unit signoff
+
+# ------------------------------------------------------------------------------
+# Longer sweeps, outside CI, recorded under doc/ with their failures
+# ------------------------------------------------------------------------------
+sleep-curve: setup all
+	$(PYTHON) scripts/sweeps.py sleep-curve doc/sleep_curve.csv
+
+crossings: setup all
+	$(PYTHON) scripts/sweeps.py crossings doc/crossings.csv
+
+hold-spread: setup all
+	$(PYTHON) scripts/sweeps.py hold-spread doc/hold_spread.csv
 
 clean:
 	rm -rf build

@@ -52,6 +52,10 @@ XARR_PDQB array_qb vdd   vvss  0    sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1
 
 .nodeset v(vvss)=0.4
 
+* VVSS is set by nanoamperes of array leakage against the clamp, and the default
+* gmin of 1e-12 S across every lumped junction would count among them.
+.option gmin=1e-16
+
 * ------------------------------------------------------------------------------
 * Margin ramps
 * ------------------------------------------------------------------------------

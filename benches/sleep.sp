@@ -8,6 +8,13 @@ Becwell slice in sleep
 * ------------------------------------------------------------------------------
 * Host pins come from VDD-domain drivers, modelled as sources behind 1 kOhm.
 VDD       vdd        0  {vdd}
+
+* Zero-volt meters split the supply current by part.
+VM_ARRAY  vdd        vdd_array   0
+VM_MR4    vdd        vdd_mr4     0
+VM_NOR    vdd        vdd_nor     0
+VM_SEQ    vdd        vdd_seq     0
+VM_SWITCH vdd        vdd_switch  0
 VCLK      clk_src    0  0
 VSLEEP    sleep_src  0  {vdd}
 VRST      rst_src    0  PWL(0 0 1u 0 1.01u {vdd})
@@ -28,12 +35,12 @@ RDATA     data_src   data   1k
 * ------------------------------------------------------------------------------
 * SLEEP is high from the start and CLK never runs. The power-up reset puts the
 * step register in its sleep step, and both switches stay off after it ends.
-XSEQ      clk rst_n sleep hdr_en ftr_en clamp iso acc_en ready vdd 0 sequencer
+XSEQ      clk rst_n sleep hdr_en ftr_en clamp iso acc_en ready vdd_seq 0 sequencer
 
 * ------------------------------------------------------------------------------
 * Power switch
 * ------------------------------------------------------------------------------
-XSWITCH   hdr_en ftr_en vdd vddp vvss 0 power_switch
+XSWITCH   hdr_en ftr_en vdd_switch vddp vvss 0 power_switch
 
 * ------------------------------------------------------------------------------
 * Control periphery on VDDP
@@ -74,9 +81,9 @@ XREST_CLR   rwl_rest   clamp      0          0          sky130_fd_pr__nfet_01v8 
 * ------------------------------------------------------------------------------
 * Column 0, with the cell under test
 * ------------------------------------------------------------------------------
-XCELL     wbl0 wblb0 rbl0 wwl0 rwl0 rwlb0 vdd vvss 0 bitcell10t
+XCELL     wbl0 wblb0 rbl0 wwl0 rwl0 rwlb0 vdd_array vvss 0 bitcell10t
 XPCH0     rbl0 pch_b vddp rbl_precharge
-XSENSE0   rbl0 sae iso q0 vddp vdd 0 sense_skewed
+XSENSE0   rbl0 sae iso q0 vddp vdd_nor 0 sense_skewed
 XWRITE0   data we lat wbl0 wblb0 vddp 0 write_driver
 
 * ------------------------------------------------------------------------------
@@ -100,21 +107,21 @@ XPCH13    rbl_rest pch_b vddp rbl_precharge
 XPCH14    rbl_rest pch_b vddp rbl_precharge
 XPCH15    rbl_rest pch_b vddp rbl_precharge
 
-XSENSE1   rbl_rest sae iso q_rest vddp vdd 0 sense_skewed
-XSENSE2   rbl_rest sae iso q_rest vddp vdd 0 sense_skewed
-XSENSE3   rbl_rest sae iso q_rest vddp vdd 0 sense_skewed
-XSENSE4   rbl_rest sae iso q_rest vddp vdd 0 sense_skewed
-XSENSE5   rbl_rest sae iso q_rest vddp vdd 0 sense_skewed
-XSENSE6   rbl_rest sae iso q_rest vddp vdd 0 sense_skewed
-XSENSE7   rbl_rest sae iso q_rest vddp vdd 0 sense_skewed
-XSENSE8   rbl_rest sae iso q_rest vddp vdd 0 sense_skewed
-XSENSE9   rbl_rest sae iso q_rest vddp vdd 0 sense_skewed
-XSENSE10  rbl_rest sae iso q_rest vddp vdd 0 sense_skewed
-XSENSE11  rbl_rest sae iso q_rest vddp vdd 0 sense_skewed
-XSENSE12  rbl_rest sae iso q_rest vddp vdd 0 sense_skewed
-XSENSE13  rbl_rest sae iso q_rest vddp vdd 0 sense_skewed
-XSENSE14  rbl_rest sae iso q_rest vddp vdd 0 sense_skewed
-XSENSE15  rbl_rest sae iso q_rest vddp vdd 0 sense_skewed
+XSENSE1   rbl_rest sae iso q_rest vddp vdd_nor 0 sense_skewed
+XSENSE2   rbl_rest sae iso q_rest vddp vdd_nor 0 sense_skewed
+XSENSE3   rbl_rest sae iso q_rest vddp vdd_nor 0 sense_skewed
+XSENSE4   rbl_rest sae iso q_rest vddp vdd_nor 0 sense_skewed
+XSENSE5   rbl_rest sae iso q_rest vddp vdd_nor 0 sense_skewed
+XSENSE6   rbl_rest sae iso q_rest vddp vdd_nor 0 sense_skewed
+XSENSE7   rbl_rest sae iso q_rest vddp vdd_nor 0 sense_skewed
+XSENSE8   rbl_rest sae iso q_rest vddp vdd_nor 0 sense_skewed
+XSENSE9   rbl_rest sae iso q_rest vddp vdd_nor 0 sense_skewed
+XSENSE10  rbl_rest sae iso q_rest vddp vdd_nor 0 sense_skewed
+XSENSE11  rbl_rest sae iso q_rest vddp vdd_nor 0 sense_skewed
+XSENSE12  rbl_rest sae iso q_rest vddp vdd_nor 0 sense_skewed
+XSENSE13  rbl_rest sae iso q_rest vddp vdd_nor 0 sense_skewed
+XSENSE14  rbl_rest sae iso q_rest vddp vdd_nor 0 sense_skewed
+XSENSE15  rbl_rest sae iso q_rest vddp vdd_nor 0 sense_skewed
 
 XWRITE1   data we lat wbl_rest wblb_rest vddp 0 write_driver
 XWRITE2   data we lat wbl_rest wblb_rest vddp 0 write_driver
@@ -140,8 +147,8 @@ XWRITE15  data we lat wbl_rest wblb_rest vddp 0 write_driver
 * port stack, the worse state for leakage.
 
 * Column 0, rows 1 to 127
-XCOL_PUQ   col_q      col_qb     vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=127
-XCOL_PUQB  col_qb     col_q      vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=127
+XCOL_PUQ   col_q      col_qb     vdd_array  vdd_array sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=127
+XCOL_PUQB  col_qb     col_q      vdd_array  vdd_array sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=127
 XCOL_PDQ   col_q      col_qb     vvss       0    sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 m=127
 XCOL_PDQB  col_qb     col_q      vvss       0    sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 m=127
 XCOL_AXQ   wbl0       wwl_rest   col_q      0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=127
@@ -149,11 +156,11 @@ XCOL_AXQB  wblb0      wwl_rest   col_qb     0    sky130_fd_pr__nfet_01v8 w=0.42 
 XCOL_MR1   rbl0       rwl_rest   col_x      0    sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=127
 XCOL_MR2   col_x      col_qb     col_y      0    sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=127
 XCOL_MR3   col_y      rwl_rest   0          0    sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=127
-XCOL_MR4   vdd        rwlb_rest  col_x      0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=127
+XCOL_MR4   vdd_mr4    rwlb_rest  col_x      0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=127
 
 * Row 0, columns 1 to 15
-XROW_PUQ   row_q      row_qb     vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
-XROW_PUQB  row_qb     row_q      vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+XROW_PUQ   row_q      row_qb     vdd_array  vdd_array sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+XROW_PUQB  row_qb     row_q      vdd_array  vdd_array sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
 XROW_PDQ   row_q      row_qb     vvss       0    sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 m=15
 XROW_PDQB  row_qb     row_q      vvss       0    sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 m=15
 XROW_AXQ   wbl_rest   wwl0       row_q      0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
@@ -161,11 +168,11 @@ XROW_AXQB  wblb_rest  wwl0       row_qb     0    sky130_fd_pr__nfet_01v8 w=0.42 
 XROW_MR1   rbl_rest   rwl0       row_x      0    sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=15
 XROW_MR2   row_x      row_qb     row_y      0    sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=15
 XROW_MR3   row_y      rwl0       0          0    sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=15
-XROW_MR4   vdd        rwlb0      row_x      0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+XROW_MR4   vdd_mr4    rwlb0      row_x      0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
 
 * Rows 1 to 127, columns 1 to 15
-XREST_PUQ  rest_q     rest_qb    vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1905
-XREST_PUQB rest_qb    rest_q     vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1905
+XREST_PUQ  rest_q     rest_qb    vdd_array  vdd_array sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1905
+XREST_PUQB rest_qb    rest_q     vdd_array  vdd_array sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1905
 XREST_PDQ  rest_q     rest_qb    vvss       0    sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 m=1905
 XREST_PDQB rest_qb    rest_q     vvss       0    sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 m=1905
 XREST_AXQ  wbl_rest   wwl_rest   rest_q     0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1905
@@ -173,7 +180,7 @@ XREST_AXQB wblb_rest  wwl_rest   rest_qb    0    sky130_fd_pr__nfet_01v8 w=0.42 
 XREST_MR1  rbl_rest   rwl_rest   rest_x     0    sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=1905
 XREST_MR2  rest_x     rest_qb    rest_y     0    sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=1905
 XREST_MR3  rest_y     rwl_rest   0          0    sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=1905
-XREST_MR4  vdd        rwlb_rest  rest_x     0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1905
+XREST_MR4  vdd_mr4    rwlb_rest  rest_x     0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1905
 
 
 * ------------------------------------------------------------------------------
@@ -187,20 +194,42 @@ XREST_MR4  vdd        rwlb_rest  rest_x     0    sky130_fd_pr__nfet_01v8 w=0.42 
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
-* The slice is static, so the time step is allowed to grow to 20 us and the
-* run is set by its 1000 output points. Figures are taken over the last tenth.
+* The default gmin of 1e-12 S across every junction of the lumped array counts
+* as tens of nanoamperes. At 1e-16 S a further ten-fold cut moves the total by
+* well under 1%.
+.option gmin=1e-16
+
+* The slice is static, so the time step is allowed to grow to 200 us and the
+* run is set by its 1000 output points. With gmin this low, VVSS climbs to its
+* level on the array's own leakage, tens of picoamperes at the cold corners,
+* so the run lasts 200 ms. Figures are taken over the last tenth.
 .control
-save v(vvss) v(vddp) i(VDD) i(VSLEEP) i(VRST) i(VCEN) i(VWEN)
-tran 20u 20m 0 20u
+save v(vvss) v(vddp) i(VDD) i(VM_ARRAY) i(VM_MR4) i(VM_NOR) i(VM_SEQ) i(VM_SWITCH)
+save i(VSLEEP) i(VRST) i(VCEN) i(VWEN)
+tran 200u 200m 0 200u
+
 * The pins held high come from the patch's supply too, so their current counts.
-let supply = -i(VDD) - i(VSLEEP) - i(VRST) - i(VCEN) - i(VWEN)
-meas tran supply_avg avg supply from=18m to=20m
-meas tran vvss_start find v(vvss) at=18m
-meas tran vvss_end find v(vvss) at=20m
-meas tran vddp_start find v(vddp) at=18m
-meas tran vddp_end find v(vddp) at=20m
+let pins = -i(VSLEEP) - i(VRST) - i(VCEN) - i(VWEN)
+let supply = -i(VDD) + pins
+meas tran supply_avg avg supply from=180m to=200m
+meas tran array_avg avg i(VM_ARRAY) from=180m to=200m
+meas tran mr4_avg avg i(VM_MR4) from=180m to=200m
+meas tran nor_avg avg i(VM_NOR) from=180m to=200m
+meas tran seq_avg avg i(VM_SEQ) from=180m to=200m
+meas tran switch_avg avg i(VM_SWITCH) from=180m to=200m
+meas tran pins_avg avg pins from=180m to=200m
+meas tran vvss_start find v(vvss) at=180m
+meas tran vvss_end find v(vvss) at=200m
+meas tran vddp_start find v(vddp) at=180m
+meas tran vddp_end find v(vddp) at=200m
 
 let i_sleep = 1e9 * supply_avg
+let i_array = 1e9 * array_avg
+let i_mr4 = 1e9 * mr4_avg
+let i_nor = 1e9 * nor_avg
+let i_sequencer = 1e9 * seq_avg
+let i_switch = 1e9 * switch_avg
+let i_pins = 1e9 * pins_avg
 let drift_vvss = 1000 * abs(vvss_end - vvss_start)
 let drift_vddp = 1000 * abs(vddp_end - vddp_start)
 let drift = drift_vvss
@@ -210,6 +239,12 @@ end
 let vvss_level = 1000 * vvss_end
 let vddp_level = 1000 * vddp_end
 echo "i_sleep_na = $&i_sleep"
+echo "i_array_na = $&i_array"
+echo "i_mr4_na = $&i_mr4"
+echo "i_nor_na = $&i_nor"
+echo "i_sequencer_na = $&i_sequencer"
+echo "i_switch_na = $&i_switch"
+echo "i_pins_na = $&i_pins"
 echo "drift_mv = $&drift"
 echo "vvss_mv = $&vvss_level"
 echo "vddp_mv = $&vddp_level"

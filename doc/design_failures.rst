@@ -39,3 +39,31 @@ the error control asks for.
 ngspice writes the current of source VDD as ``i(VDD)``, while the check looked
 for ``i(vdd)`` and stopped. The check now reads vector names without regard to
 case.
+
+4. Sleep current inflated by the simulator
+==========================================
+
+The sleep bench reported 17.0 nA at tt, 27 C, of which about 14.5 nA was the
+default gmin of 1e-12 S across the reverse-biased junctions of the lumped
+array. The sleep and hold benches now set gmin to 1e-16 S. In scratch copies
+with 1e-17 S the sleep current moved from 0.3415 nA to 0.3402 nA at tt and
+from 17.93 nA to 17.93 nA at ff_hot, and the worst hold margin of two samples
+at sf_cold from 426.91 mV to 426.86 mV.
+
+5. Isolation NORs set the hot sleep current
+===========================================
+
+At ff, 70 C, 1.98 V the sixteen isolation NORs drew 213 nA of a 235 nA sleep
+current. Their ISO pFET, drawn at L = 0.15 um, holds the whole of VDD across
+it through every sleep, and a 1 um pfet_01v8 at that length leaks about 32 nA
+there against under 2 pA from L = 0.30 um to 0.50 um. It is now drawn at
+L = 0.35 um, and the NORs draw 0.012 nA at ff_hot.
+
+6. VVSS still climbing at the end of the sleep run
+==================================================
+
+Once gmin no longer counted, VVSS rose on the array's own leakage, tens of
+picoamperes at the cold corners, and at ss_cold it still drifted by 9.5 mV over
+the last tenth of the 20 ms run (5.9 mV at sf_cold), which fails the settling
+row. The sleep run now lasts 200 ms with time steps of up to 200 us, and the
+drift is 0.013 mV at ss_cold and 0.11 mV at sf_cold.
