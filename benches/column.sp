@@ -1,7 +1,14 @@
 Becwell read column with both neighbours reading the opposite bit
 * ==============================================================================
-* column.sp          Interior read column between two aggressor columns
+* column.sp          Interior read column on the real control chain
 * ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Wire loads of the array
+* ------------------------------------------------------------------------------
+* The parameters c_* come from the extracted 8 by 8 tile, per cell of its
+* middle column and row, scaled to the 127 unselected cells of a column or
+* the 16 cells of a row. benches/column.py writes them beside this deck.
 
 * ------------------------------------------------------------------------------
 * Three columns and their selected row
@@ -9,25 +16,24 @@ Becwell read column with both neighbours reading the opposite bit
 * Columns l and r are the aggressors, column v the victim. LQ and LQB set the
 * data of the 127 unselected cells of every column.
 .subckt column_slice PA PB WLEN_R WLEN_W CLAMP PCH_B SAE ISO WE LAT CLK D_V D_N
-+ PROBE LQ LQB VDD VDDP VSS
++ PROBE PROBEB TRIP LQ LQB VDD VDDP VVSS VHOST VSS
 
 * Selected row
 XROW   PA PB WLEN_R WLEN_W CLAMP wwl rwl rwlb VDDP VSS row_driver
 
-* VVSS is tied straight to VSS because the footer is judged in the macro bench.
-XCL    wbl_l wblb_l rbl_l wwl rwl rwlb VDD VSS VSS bitcell10t
-XCV    wbl_v wblb_v rbl_v wwl rwl rwlb VDD VSS VSS bitcell10t
-XCR    wbl_r wblb_r rbl_r wwl rwl rwlb VDD VSS VSS bitcell10t
+XCL    wbl_l wblb_l rbl_l wwl rwl rwlb VDD VVSS VSS bitcell10t
+XCV    wbl_v wblb_v rbl_v wwl rwl rwlb VDD VVSS VSS bitcell10t
+XCR    wbl_r wblb_r rbl_r wwl rwl rwlb VDD VVSS VSS bitcell10t
 
 * Gates of the other 13 cells of the row
 XGRWL  VSS rwl  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=26
 XGRWLB VSS rwlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13
 XGWWL  VSS wwl  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=26
 
-* Wordline wire, estimated at 0.6 fF a cell over 16 cells (ideal C until the tile is drawn)
-CWRWL  rwl  VSS 9.6f
-CWRWLB rwlb VSS 9.6f
-CWWWL  wwl  VSS 9.6f
+* Wordline wire
+CWRWL  rwl  VSS {c_rwl}
+CWRWLB rwlb VSS {c_rwlb}
+CWWWL  wwl  VSS {c_wwl}
 
 * ------------------------------------------------------------------------------
 * Unselected cells, 127 a column
@@ -55,35 +61,31 @@ XURA   wbl_r  VSS  LQ   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XURB   wblb_r VSS  LQB  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=127
 
 * ------------------------------------------------------------------------------
-* Bitline wire, estimated for 128 cells (ideal C until the tile is drawn)
+* Bitline wire
 * ------------------------------------------------------------------------------
-* Per cell an RBL has 0.25 fF to ground, 0.2 fF to each write bitline that
-* shields it, and 0.02 fF through the shield to each neighbouring RBL.
-CGL    rbl_l  VSS    32f
-CGV    rbl_v  VSS    32f
-CGR    rbl_r  VSS    32f
-CSLA   rbl_l  wbl_l  25.6f
-CSLB   rbl_l  wblb_l 25.6f
-CSVA   rbl_v  wbl_v  25.6f
-CSVB   rbl_v  wblb_v 25.6f
-CSRA   rbl_r  wbl_r  25.6f
-CSRB   rbl_r  wblb_r 25.6f
-CNLV   rbl_l  rbl_v  2.56f
-CNVR   rbl_v  rbl_r  2.56f
-* The outer neighbours of the aggressors are taken as static.
-CNLO   rbl_l  VSS    2.56f
-CNRO   rbl_r  VSS    2.56f
+* Every net that a read sees static counts as ground, including the outer
+* neighbours of the aggressors.
+CGL    rbl_l  VSS    {c_rbl_l_gnd}
+CGV    rbl_v  VSS    {c_rbl_v_gnd}
+CGR    rbl_r  VSS    {c_rbl_r_gnd}
+CSLA   rbl_l  wbl_l  {c_rbl_l_wbl}
+CSLB   rbl_l  wblb_l {c_rbl_l_wblb}
+CSVA   rbl_v  wbl_v  {c_rbl_v_wbl}
+CSVB   rbl_v  wblb_v {c_rbl_v_wblb}
+CSRA   rbl_r  wbl_r  {c_rbl_r_wbl}
+CSRB   rbl_r  wblb_r {c_rbl_r_wblb}
+CNLV   rbl_l  rbl_v  {c_rbl_lv}
+CNVR   rbl_v  rbl_r  {c_rbl_vr}
 
-* Write bitlines, 0.25 fF a cell to ground
-CWLA   wbl_l  VSS    32f
-CWLB   wblb_l VSS    32f
-CWVA   wbl_v  VSS    32f
-CWVB   wblb_v VSS    32f
-CWRA   wbl_r  VSS    32f
-CWRB   wblb_r VSS    32f
+CWLA   wbl_l  VSS    {c_wbl_l_gnd}
+CWLB   wblb_l VSS    {c_wblb_l_gnd}
+CWVA   wbl_v  VSS    {c_wbl_v_gnd}
+CWVB   wblb_v VSS    {c_wblb_v_gnd}
+CWRA   wbl_r  VSS    {c_wbl_r_gnd}
+CWRB   wblb_r VSS    {c_wblb_r_gnd}
 
 * ------------------------------------------------------------------------------
-* Column periphery
+* Column periphery and host capture
 * ------------------------------------------------------------------------------
 XPL    rbl_l PCH_B VDDP rbl_precharge
 XPV    rbl_v PCH_B VDDP rbl_precharge
@@ -93,20 +95,22 @@ XSL    rbl_l SAE ISO q_l VDDP VDD VSS sense_skewed
 XSV    rbl_v SAE ISO q_v VDDP VDD VSS sense_skewed
 XSR    rbl_r SAE ISO q_r VDDP VDD VSS sense_skewed
 
-XFL    CLK q_l VSS VSS VDD VDD o_l sky130_fd_sc_hd__dfxtp_1
-XFV    CLK q_v VSS VSS VDD VDD o_v sky130_fd_sc_hd__dfxtp_1
-XFR    CLK q_r VSS VSS VDD VDD o_r sky130_fd_sc_hd__dfxtp_1
-
 XWL    D_N WE LAT wbl_l wblb_l VDDP VSS write_driver
 XWV    D_V WE LAT wbl_v wblb_v VDDP VSS write_driver
 XWR    D_N WE LAT wbl_r wblb_r VDDP VSS write_driver
 
+XFL    CLK q_l VSS VSS VHOST VHOST o_l sky130_fd_sc_hd__dfxtp_1
+XFV    CLK q_v VSS VSS VHOST VHOST o_v sky130_fd_sc_hd__dfxtp_1
+XFR    CLK q_r VSS VSS VHOST VHOST o_r sky130_fd_sc_hd__dfxtp_1
+
 * Trip probe
-* The trip is read from the victim's own sense inverter, so it carries this
-* instance's mismatch. After the last read, this weak device pulls the floating
-* RBL down at a few mV/ns, and the trip is RBL where SN crosses VDDP/2. Its
-* gate is grounded during the reads, where it leaks under a picoampere.
-XPRB   rbl_v PROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Off through the accesses, where it leaks RBL toward TRIP at 0 V. Once CLK
+* has stopped, this transmission gate drives RBL from TRIP, so the trip is
+* taken on the very sense inverter that reads. The nFET's body sits on TRIP,
+* as in an isolated p-well, because with its source near mid-rail and its body
+* on VSS it could not keep RBL on the ramp at ss, 0 C, 1.62 V.
+XPRBN  rbl_v PROBE  TRIP TRIP sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XPRBP  rbl_v PROBEB TRIP VDD  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 
 .ends column_slice
 
@@ -114,67 +118,189 @@ XPRB   rbl_v PROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.00 ad=0.1218 as=0.
 * Supplies
 * ------------------------------------------------------------------------------
 VDD    vdd    0 {vdd}
-VDDP   vddp   0 {vdd}
+VHOST  vhost  0 {vdd}
 
 * ------------------------------------------------------------------------------
-* Controls, one 40 ns cycle at 25 MHz each
+* Host, one 40 ns cycle at 25 MHz each
 * ------------------------------------------------------------------------------
-* Cycle 0 writes 1 into the victim and 0 into the aggressors, cycle 1 reads,
-* cycle 2 writes the inverse, cycle 3 reads, and cycle 4 finds the trip.
-VCLK   in_clk    0 PWL(0n 0 0.5n 0 0.6n {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0
-+ 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0 120n 0 120.1n {vdd} 140n {vdd} 140.1n 0 160n 0 160.1n {vdd}
-+ 180n {vdd} 180.1n 0)
-VPCH   in_pch_b  0 PWL(0n 0 19n 0 19.1n {vdd} 41n {vdd} 41.1n 0 59n 0 59.1n {vdd} 81n {vdd} 81.1n 0
-+ 99n 0 99.1n {vdd} 121n {vdd} 121.1n 0 139n 0 139.1n {vdd} 161n {vdd} 161.1n 0 179n 0 179.1n {vdd})
-VLAT   in_lat    0 PWL(0n {vdd} 18n {vdd} 18.1n 0 42n 0 42.1n {vdd} 58n {vdd} 58.1n 0 82n 0 82.1n {vdd}
-+ 98n {vdd} 98.1n 0 122n 0 122.1n {vdd} 138n {vdd} 138.1n 0)
-VWE    in_we     0 PWL(0n 0 21n 0 21.1n {vdd} 38.5n {vdd} 38.6n 0 101n 0 101.1n {vdd} 118.5n {vdd} 118.6n 0)
-VWLW   in_wlen_w 0 PWL(0n 0 21.5n 0 21.6n {vdd} 37.5n {vdd} 37.6n 0 101.5n 0 101.6n {vdd} 117.5n {vdd} 117.6n 0)
-VWLR   in_wlen_r 0 PWL(0n 0 61n 0 61.1n {vdd} 79.5n {vdd} 79.6n 0 141n 0 141.1n {vdd} 159.5n {vdd} 159.6n 0)
-VSAE   in_sae    0 PWL(0n 0 61.5n 0 61.6n {vdd} 80n {vdd} 80.1n 0 141.5n 0 141.6n {vdd} 160n {vdd} 160.1n 0
-+ 181n 0 181.1n {vdd})
-VISO   in_iso    0 PWL(0n {vdd} 5n {vdd} 5.1n 0)
-VDV    in_d_v    0 PWL(0n {vdd} 81n {vdd} 81.1n 0)
-VDN    in_d_n    0 PWL(0n 0 81n 0 81.1n {vdd})
-VPA    in_pa     0 {vdd}
-VPB    in_pb     0 {vdd}
-VCLMP  in_clamp  0 0
+* CLK rises at 10 ns and every 40 ns after. RST_N is released before the first
+* edge, and the sequencer raises ACC_EN on the third, where an access may
+* start. The host changes its inputs on falling edges, so its flops present
+* them just after the next rising edge. Cycle 2 (90 ns) writes 1 into the
+* victim and 0 into the aggressors of row 127, cycle 3 reads, cycle 4 writes
+* the inverse, cycle 5 reads, and cycle 6 captures that read. CLK then stops
+* low, with the precharge off, for the trip ramp.
+Vhost_clk   host_clk   0 PWL(0n 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0 50n 0 50.1n {vdd}
++ 70n {vdd} 70.1n 0 90n 0 90.1n {vdd} 110n {vdd} 110.1n 0 130n 0 130.1n {vdd}
++ 150n {vdd} 150.1n 0 170n 0 170.1n {vdd} 190n {vdd} 190.1n 0 210n 0 210.1n {vdd}
++ 230n {vdd} 230.1n 0 250n 0 250.1n {vdd} 270n {vdd} 270.1n 0)
+Vhost_rst_n host_rst_n 0 PWL(0n 0 5n 0 5.5n {vdd})
+Vhost_sleep host_sleep 0 PWL(0n 0)
+Vhost_cen   host_cen   0 PWL(0n {vdd} 70n {vdd} 70.5n 0 230n 0 230.5n {vdd})
+Vhost_wen   host_wen   0 PWL(0n {vdd} 70n {vdd} 70.5n 0 110n 0 110.5n {vdd} 150n {vdd} 150.5n 0
++ 190n 0 190.5n {vdd})
+Vhost_a     host_a     0 PWL(0n 0 70n 0 70.5n {vdd})
+Vhost_d_v   host_d_v   0 PWL(0n 0 70n 0 70.5n {vdd} 150n {vdd} 150.5n 0)
+Vhost_d_n   host_d_n   0 PWL(0n {vdd} 70n {vdd} 70.5n 0 150n 0 150.5n {vdd})
 
-XBCLK  in_clk    0 0 vdd vdd clk    sky130_fd_sc_hd__buf_4
-XBPCH  in_pch_b  0 0 vdd vdd pch_b  sky130_fd_sc_hd__buf_4
-XBLAT  in_lat    0 0 vdd vdd lat    sky130_fd_sc_hd__buf_2
-XBWE   in_we     0 0 vdd vdd we     sky130_fd_sc_hd__buf_4
-XBWLW  in_wlen_w 0 0 vdd vdd wlen_w sky130_fd_sc_hd__buf_2
-XBWLR  in_wlen_r 0 0 vdd vdd wlen_r sky130_fd_sc_hd__buf_2
-XBSAE  in_sae    0 0 vdd vdd sae    sky130_fd_sc_hd__buf_4
-XBISO  in_iso    0 0 vdd vdd iso    sky130_fd_sc_hd__buf_2
-XBDV   in_d_v    0 0 vdd vdd d_v    sky130_fd_sc_hd__buf_2
-XBDN   in_d_n    0 0 vdd vdd d_n    sky130_fd_sc_hd__buf_2
-XBPA   in_pa     0 0 vdd vdd pa     sky130_fd_sc_hd__buf_2
-XBPB   in_pb     0 0 vdd vdd pb     sky130_fd_sc_hd__buf_2
-XBCLMP in_clamp  0 0 vdd vdd clamp  sky130_fd_sc_hd__buf_2
+XCLK   host_clk   0 0 vhost vhost clk   sky130_fd_sc_hd__clkbuf_4
+XSLEEP host_sleep 0 0 vhost vhost sleep sky130_fd_sc_hd__buf_2
+XRST   host_rst_n 0 0 vhost vhost rst_n sky130_fd_sc_hd__buf_2
 
-* Probe gate ramp through a 10 kohm source impedance
-VPRB   in_probe  0 PWL(0n 0 182n 0 300n {vdd})
-RPRB   in_probe  probe 10k
+XHCEN clk host_cen 0 0 vhost vhost cen sky130_fd_sc_hd__dfxtp_1
+XHWEN clk host_wen 0 0 vhost vhost wen sky130_fd_sc_hd__dfxtp_1
+XHA0  clk host_a   0 0 vhost vhost a0  sky130_fd_sc_hd__dfxtp_1
+XHA1  clk host_a   0 0 vhost vhost a1  sky130_fd_sc_hd__dfxtp_1
+XHA2  clk host_a   0 0 vhost vhost a2  sky130_fd_sc_hd__dfxtp_1
+XHA3  clk host_a   0 0 vhost vhost a3  sky130_fd_sc_hd__dfxtp_1
+XHA4  clk host_a   0 0 vhost vhost a4  sky130_fd_sc_hd__dfxtp_1
+XHA5  clk host_a   0 0 vhost vhost a5  sky130_fd_sc_hd__dfxtp_1
+XHA6  clk host_a   0 0 vhost vhost a6  sky130_fd_sc_hd__dfxtp_1
+XHDV  clk host_d_v 0 0 vhost vhost d_v sky130_fd_sc_hd__dfxtp_1
+XHDN  clk host_d_n 0 0 vhost vhost d_n sky130_fd_sc_hd__dfxtp_1
+
+XHRDY clk ready 0 0 vhost vhost ready_host sky130_fd_sc_hd__dfxtp_1
+
+* ------------------------------------------------------------------------------
+* Sequencer and power switch on the always-on supply
+* ------------------------------------------------------------------------------
+XSEQ clk rst_n sleep hdr_en ftr_en clamp iso acc_en ready vdd 0 sequencer
+XPSW hdr_en ftr_en vdd vddp vvss 0 power_switch
+
+* ------------------------------------------------------------------------------
+* Timing control and its wires
+* ------------------------------------------------------------------------------
+XTIM clk cen wen acc_en wlen_r_far wlen_w_far we_far pch_b wlen_r wlen_w we sae lat vddp 0 timing_ctrl
+
+* Estimated wire loads: the enables cross 128 rows (350 um) to row 127 at the
+* far end, and WE crosses 16 columns (80 um).
+Rwlen_r1 wlen_r    wlen_r_1   104
+Rwlen_r2 wlen_r_1  wlen_r_2   104
+Rwlen_r3 wlen_r_2  wlen_r_far 104
+Cwlen_r1 wlen_r_1   0 23f
+Cwlen_r2 wlen_r_2   0 23f
+Cwlen_r3 wlen_r_far 0 23f
+Rwlen_w1 wlen_w    wlen_w_1   104
+Rwlen_w2 wlen_w_1  wlen_w_2   104
+Rwlen_w3 wlen_w_2  wlen_w_far 104
+Cwlen_w1 wlen_w_1   0 23f
+Cwlen_w2 wlen_w_2   0 23f
+Cwlen_w3 wlen_w_far 0 23f
+Rwe      we        we_far     70
+Cwe      we_far    0 16f
+Csae     sae       0 16f
+Cpch     pch_b     0 16f
+Clat     lat       0 16f
+
+* Gates of the 126 other row drivers
+Xload_wlen_r_p vddp wlen_r_far vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=126
+Xload_wlen_r_n 0    wlen_r_far 0    0    sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58 m=126
+Xload_wlen_w_p vddp wlen_w_far vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=126
+Xload_wlen_w_n 0    wlen_w_far 0    0    sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=126
+Xload_clamp    0    clamp      0    0    sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58 m=252
+
+* Gates of the 10 other columns
+Xload_pch_b    vddp pch_b  vddp vddp sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58 m=10
+Xload_sae_p    vddp sae    vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=20
+Xload_sae_n    0    sae    0    0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=20
+Xload_iso_p    vdd  iso    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.35 ad=0.2900 as=0.2900 pd=2.58 ps=2.58 m=10
+Xload_iso_q    vddp iso    vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10
+Xload_iso_n    0    iso    0    0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=20
+Xload_we_p     vddp we_far vddp vddp sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58 m=20
+Xload_we_n     0    we_far 0    0    sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58 m=20
+Xload_lat_p    vddp lat    vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=20
+Xload_lat_n    0    lat    0    0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=20
+
+* ------------------------------------------------------------------------------
+* Predecoder and its lines
+* ------------------------------------------------------------------------------
+XPRE a0 a1 a2 a3 a4 a5 a6 lat
++ pa_near_0 pa_near_1 pa_near_2 pa_near_3 pa_near_4 pa_near_5 pa_near_6 pa_near_7
++ pb_near_0 pb_near_1 pb_near_2 pb_near_3 pb_near_4 pb_near_5 pb_near_6 pb_near_7
++ pb_near_8 pb_near_9 pb_near_10 pb_near_11 pb_near_12 pb_near_13 pb_near_14 pb_near_15
++ vddp 0 predecoder
+
+* Each line is 350 um of wire across the rows in one pi section, loaded by
+* the row gates of its 16 (PA) or 8 (PB) rows. Both slices sit on row 127.
+Rpa_7     pa_near_7  pa_7 312
+Cpa_near_7 pa_near_7 0 35f
+Cpa_7     pa_7       0 35f
+Xload_pa_7_rp vddp pa_7 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=14
+Xload_pa_7_rn 0    pa_7 0    0    sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58 m=14
+Xload_pa_7_wp vddp pa_7 vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=14
+Xload_pa_7_wn 0    pa_7 0    0    sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=14
+Rpb_15     pb_near_15 pb_15 312
+Cpb_near_15 pb_near_15 0 35f
+Cpb_15     pb_15      0 35f
+Xload_pb_15_rp vddp pb_15 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=6
+Xload_pb_15_rn 0    pb_15 0    0    sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58 m=6
+Xload_pb_15_wp vddp pb_15 vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6
+Xload_pb_15_wn 0    pb_15 0    0    sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=6
+
+* The other lines are taken as lumped wire and gate capacitance at the near end.
+.subckt predecode_line LINE VDDP VSS rows=8
+CWIRE  LINE VSS 70f
+XRP    VDDP LINE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={rows}
+XRN    VSS  LINE VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58 m={rows}
+XWP    VDDP LINE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={rows}
+XWN    VSS  LINE VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m={rows}
+.ends predecode_line
+
+XLPA0  pa_near_0  vddp 0 predecode_line rows=16
+XLPA1  pa_near_1  vddp 0 predecode_line rows=16
+XLPA2  pa_near_2  vddp 0 predecode_line rows=16
+XLPA3  pa_near_3  vddp 0 predecode_line rows=16
+XLPA4  pa_near_4  vddp 0 predecode_line rows=16
+XLPA5  pa_near_5  vddp 0 predecode_line rows=16
+XLPA6  pa_near_6  vddp 0 predecode_line rows=16
+XLPB0  pb_near_0  vddp 0 predecode_line
+XLPB1  pb_near_1  vddp 0 predecode_line
+XLPB2  pb_near_2  vddp 0 predecode_line
+XLPB3  pb_near_3  vddp 0 predecode_line
+XLPB4  pb_near_4  vddp 0 predecode_line
+XLPB5  pb_near_5  vddp 0 predecode_line
+XLPB6  pb_near_6  vddp 0 predecode_line
+XLPB7  pb_near_7  vddp 0 predecode_line
+XLPB8  pb_near_8  vddp 0 predecode_line
+XLPB9  pb_near_9  vddp 0 predecode_line
+XLPB10 pb_near_10 vddp 0 predecode_line
+XLPB11 pb_near_11 vddp 0 predecode_line
+XLPB12 pb_near_12 vddp 0 predecode_line
+XLPB13 pb_near_13 vddp 0 predecode_line
+XLPB14 pb_near_14 vddp 0 predecode_line
+
+* ------------------------------------------------------------------------------
+* Trip ramp
+* ------------------------------------------------------------------------------
+* The probe takes RBL to 0.75 VDD and ramps it down to 0.40 VDD at
+* trip_slope, which is slow enough that halving it moves the trip by under 1 mV.
+.param trip_slope = 1e6
+.param trip_start = 280n
+.param trip_stop  = {trip_start + 0.35*vdd/trip_slope}
+VTRIP  trip       0 PWL(0n 0 272n 0 273n {0.75*vdd} {trip_start} {0.75*vdd} {trip_stop} {0.40*vdd})
+VPROBE  probe_src  0 PWL(0n 0 274n 0 275n {vdd})
+VPROBEB probeb_src 0 PWL(0n {vdd} 274n {vdd} 275n 0)
+RPROBE  probe_src  probe  10k
+RPROBEB probeb_src probeb 10k
 
 * ------------------------------------------------------------------------------
 * Background patterns
 * ------------------------------------------------------------------------------
 * Slice a: the 127 unselected cells of each column store 0; slice b: they store 1.
-XA     pa pb wlen_r wlen_w clamp pch_b sae iso we lat clk d_v d_n probe 0 vdd vdd vddp 0 column_slice
-XB     pa pb wlen_r wlen_w clamp pch_b sae iso we lat clk d_v d_n probe vdd 0 vdd vddp 0 column_slice
+XA pa_7 pb_15 wlen_r_far wlen_w_far clamp pch_b sae iso we_far lat clk d_v d_n probe probeb trip 0 vdd
++ vdd vddp vvss vhost 0 column_slice
+XB pa_7 pb_15 wlen_r_far wlen_w_far clamp pch_b sae iso we_far lat clk d_v d_n probe probeb trip vdd 0
++ vdd vddp vvss vhost 0 column_slice
 
-* Cells start opposite to the data of cycle 0, so that the write must flip them.
-.ic v(xa.xcv.q)=0 v(xa.xcl.qb)=0 v(xa.xcr.qb)=0
-.ic v(xb.xcv.q)=0 v(xb.xcl.qb)=0 v(xb.xcr.qb)=0
+* Cells start opposite to the data of the first write, so that it must flip them.
+.ic v(xa.xcv.q)=0 v(xa.xcv.qb)={vdd} v(xa.xcl.qb)=0 v(xa.xcl.q)={vdd} v(xa.xcr.qb)=0 v(xa.xcr.q)={vdd}
+.ic v(xb.xcv.q)=0 v(xb.xcv.qb)={vdd} v(xb.xcl.qb)=0 v(xb.xcl.q)={vdd} v(xb.xcr.qb)=0 v(xb.xcr.q)={vdd}
 
-.save v(vdd) v(vddp)
-.save v(pch_b) v(xa.wwl) v(xa.xcv.q)
+.save v(vdd) v(clk) v(vddp) v(pch_b) v(sae) v(xa.wwl) v(xa.xcv.q)
 .save v(xa.rwl) v(xa.rbl_v) v(xa.q_v) v(xa.xsv.sn) v(xa.o_l) v(xa.o_v) v(xa.o_r)
 .save v(xb.rwl) v(xb.rbl_v) v(xb.q_v) v(xb.xsv.sn) v(xb.o_l) v(xb.o_v) v(xb.o_r)
 
-.tran 0.1n 300n
+.tran 0.5n {trip_stop + 2n}
 
 .control
 run
@@ -182,15 +308,20 @@ run
 let half  = v(vdd)[0]/2
 let halfp = v(vddp)[0]/2
 
-* Read of 1 (cycle 1) and of 0 (cycle 3)
+* Order of the read controls after the falling edge of cycle 3
+meas tran clkfall when v(clk)=$&half fall=1 td=140n
+meas tran pchrise when v(pch_b)=$&halfp rise=1 td=140n
+meas tran saerise when v(sae)=$&halfp rise=1 td=140n
+
+* Read of 1 (cycle 3) and of 0 (cycle 5), wordline and Q
 meas tran wl1a when v(xa.rwl)=$&half rise=1
 meas tran wl1b when v(xb.rwl)=$&half rise=1
 meas tran wl0a when v(xa.rwl)=$&half rise=2
 meas tran wl0b when v(xb.rwl)=$&half rise=2
-meas tran q1a when v(xa.q_v)=$&half rise=1 td=40n
-meas tran q1b when v(xb.q_v)=$&half rise=1 td=40n
-meas tran q0a when v(xa.q_v)=$&half fall=1 td=120n
-meas tran q0b when v(xb.q_v)=$&half fall=1 td=120n
+meas tran q1a when v(xa.q_v)=$&half rise=1 td=130n
+meas tran q1b when v(xb.q_v)=$&half rise=1 td=130n
+meas tran q0a when v(xa.q_v)=$&half fall=1 td=210n
+meas tran q0b when v(xb.q_v)=$&half fall=1 td=210n
 
 * Bitline of the victim 10 ns after the wordline
 let m1a = wl1a + 10n
@@ -198,65 +329,68 @@ let m1b = wl1b + 10n
 meas tran rbla find v(xa.rbl_v) at=$&m1a
 meas tran rblb find v(xb.rbl_v) at=$&m1b
 
-* Trip
-meas tran tripta when v(xa.xsv.sn)=$&halfp rise=1 td=182n
-meas tran triptb when v(xb.xsv.sn)=$&halfp rise=1 td=182n
-meas tran tripa find v(xa.rbl_v) at=$&tripta
-meas tran tripb find v(xb.rbl_v) at=$&triptb
-let tsa = tripta - 1n
-let tsb = tripta + 1n
-meas tran slowa find v(xa.rbl_v) at=$&tsa
-meas tran slowb find v(xa.rbl_v) at=$&tsb
-
-* Write of 1 (cycle 0) and of 0 (cycle 2), wordline to cell node
+* Write of 1 (cycle 2) and of 0 (cycle 4), wordline to cell node
 meas tran ww1 when v(xa.wwl)=$&half rise=1
 meas tran ww0 when v(xa.wwl)=$&half rise=2
-meas tran cq1 when v(xa.xcv.q)=$&half rise=1 td=20n
-meas tran cq0 when v(xa.xcv.q)=$&half fall=1 td=100n
+meas tran cq1 when v(xa.xcv.q)=$&half rise=1 td=90n
+meas tran cq0 when v(xa.xcv.q)=$&half fall=1 td=170n
 
-* Precharge of the discharged victim RBL to 90% (cycle 4)
+* Precharge of the discharged victim RBL to 90% (cycle 6)
 let p90 = v(vddp)[0] * 0.9
-meas tran pch0 when v(pch_b)=$&half fall=1 td=160n
-meas tran pch90 when v(xa.rbl_v)=$&p90 rise=1 td=160n
+meas tran pch0 when v(pch_b)=$&halfp fall=1 td=245n
+meas tran pch90 when v(xa.rbl_v)=$&p90 rise=1 td=245n
 
-* Data captured by the output flip-flops
-meas tran o1la find v(xa.o_l) at=82n
-meas tran o1va find v(xa.o_v) at=82n
-meas tran o1ra find v(xa.o_r) at=82n
-meas tran o0la find v(xa.o_l) at=162n
-meas tran o0va find v(xa.o_v) at=162n
-meas tran o0ra find v(xa.o_r) at=162n
-meas tran o1lb find v(xb.o_l) at=82n
-meas tran o1vb find v(xb.o_v) at=82n
-meas tran o1rb find v(xb.o_r) at=82n
-meas tran o0lb find v(xb.o_l) at=162n
-meas tran o0vb find v(xb.o_v) at=162n
-meas tran o0rb find v(xb.o_r) at=162n
+* Data captured by the host flops on the edges that end the reads
+meas tran o1la find v(xa.o_l) at=173n
+meas tran o1va find v(xa.o_v) at=173n
+meas tran o1ra find v(xa.o_r) at=173n
+meas tran o0la find v(xa.o_l) at=253n
+meas tran o0va find v(xa.o_v) at=253n
+meas tran o0ra find v(xa.o_r) at=253n
+meas tran o1lb find v(xb.o_l) at=173n
+meas tran o1vb find v(xb.o_v) at=173n
+meas tran o1rb find v(xb.o_r) at=173n
+meas tran o0lb find v(xb.o_l) at=253n
+meas tran o0vb find v(xb.o_v) at=253n
+meas tran o0rb find v(xb.o_r) at=253n
+
+* Trip, where SN crosses VDDP/2 on the ramp
+meas tran tripta when v(xa.xsv.sn)=$&halfp rise=1 td=276n
+meas tran triptb when v(xb.xsv.sn)=$&halfp rise=1 td=276n
+meas tran tripa find v(xa.rbl_v) at=$&tripta
+meas tran tripb find v(xb.rbl_v) at=$&triptb
+let before = tripta - 1n
+let after  = tripta + 1n
+meas tran rampbefore find v(xa.rbl_v) at=$&before
+meas tran rampafter find v(xa.rbl_v) at=$&after
 
 let errors = (o1la gt half) + (o1va lt half) + (o1ra gt half) + (o0la lt half) + (o0va gt half) + (o0ra lt half)
 let errors = errors + (o1lb gt half) + (o1vb lt half) + (o1rb gt half) + (o0lb lt half) + (o0vb gt half) + (o0rb lt half)
 echo "errors = $&errors"
 
-let access = (q1a - wl1a) * 1e9
-let access = max(access, (q1b - wl1b) * 1e9)
-let access = max(access, (q0a - wl0a) * 1e9)
-let access = max(access, (q0b - wl0b) * 1e9)
+let read1 = max(q1a - wl1a, q1b - wl1b) * 1e9
+let read0 = max(q0a - wl0a, q0b - wl0b) * 1e9
+let access = max(read1, read0)
 let margina = (rbla - tripa) * 1e3
 let marginb = (rblb - tripb) * 1e3
 let margin = margina
-let trip = tripa * 1e3
-let rbl = rbla * 1e3
+let trip_level = tripa * 1e3
+let rbl_level = rbla * 1e3
 if marginb lt margina
   let margin = marginb
-  let trip = tripb * 1e3
-  let rbl = rblb * 1e3
+  let trip_level = tripb * 1e3
+  let rbl_level = rblb * 1e3
 end
-let slope = (slowa - slowb) * 500
-echo "trip_slope_mv_ns = $&slope"
+let order_pch = (pchrise - clkfall) * 1e9
+let order_sae = (saerise - clkfall) * 1e9
+let order_rwl = (wl1a - clkfall) * 1e9
 let write = max(cq1 - ww1, cq0 - ww0) * 1e9
 let precharge = (pch90 - pch0) * 1e9
-let read1 = max(q1a - wl1a, q1b - wl1b) * 1e9
-let read0 = max(q0a - wl0a, q0b - wl0b) * 1e9
+let slope = (rampbefore - rampafter) * 500
+echo "t_pch_b_rise_ns = $&order_pch"
+echo "t_sae_rise_ns = $&order_sae"
+echo "t_rwl_rise_ns = $&order_rwl"
+echo "trip_slope_mv_ns = $&slope"
 echo "t_write_ns = $&write"
 echo "t_precharge_ns = $&precharge"
 echo "t_read1_ns = $&read1"
@@ -265,8 +399,8 @@ if errors eq 0
   echo "t_access_ns = $&access"
 end
 echo "read1_margin_mv = $&margin"
-echo "trip_mv = $&trip"
-echo "rbl1_mv = $&rbl"
+echo "trip_mv = $&trip_level"
+echo "rbl1_mv = $&rbl_level"
 .endc
 
 .end
