@@ -10,9 +10,14 @@ Becwell macro bench: critical row and column through sleep and wake
 * Supplies
 * ------------------------------------------------------------------------------
 * The macro and the host logic draw from separate sources, so that read
-* energy counts the macro alone.
-VDD   vdd   0 {vdd}
-VHOST vhost 0 {vdd}
+* energy counts the macro alone. The patch's supply is taken as its regulator
+* and the chip's grid, 5 Ohm and 2 nH in series, with 100 pF of decoupling
+* beside the macro.
+VDD      vsupply   0 {vdd}
+Rsupply  vsupply   vsupply_l 5
+Lsupply  vsupply_l vdd       2n
+Cdecap   vdd       0         100p
+VHOST    vhost     0 {vdd}
 
 * ------------------------------------------------------------------------------
 * Host
@@ -77,6 +82,8 @@ Cwlen_w3 wlen_w_far 0 23f
 Rwe      we        we_far     70
 Cwe      we_far    0 16f
 Csae     sae       0 16f
+* CLAMP crosses 128 rows (350 um) to its 256 clamp gates.
+Cclamp   clamp     0 69f
 Cpch     pch_b     0 16f
 Clat     lat       0 16f
 
@@ -111,24 +118,30 @@ Crwlb_127 rwlb_127 0 15f
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
-.save v(clk) v(sleep) i(VDD)
+.save v(clk) v(sleep) i(VDD) v(vdd) v(hdr_en) v(vddp) v(vvss)
 + v(q_0) v(q_1) v(q_2) v(q_3) v(q_4) v(q_5) v(q_6) v(q_7)
 + v(q_8) v(q_9) v(q_10) v(q_11) v(q_12) v(q_13) v(q_14) v(q_15)
 + v(qc_0) v(qc_1) v(qc_2) v(qc_3) v(qc_4) v(qc_5) v(qc_6) v(qc_7)
 + v(qc_8) v(qc_9) v(qc_10) v(qc_11) v(qc_12) v(qc_13) v(qc_14) v(qc_15)
-+ v(vddp) v(vvss)
++ v(wwl_126) v(rwl_126) v(wwl_127) v(rwl_127)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* Main sequence, then a second deep-sleep start woken at 25 MHz
+* Main sequence
 tran 1n $&stop_1
-wrdata macro_1.txt v(clk) v(sleep) i(VDD) v(vddp) v(vvss) v(q_0) v(q_1) v(q_2) v(q_3) v(q_4) v(q_5) v(q_6) v(q_7) v(q_8) v(q_9) v(q_10) v(q_11) v(q_12) v(q_13) v(q_14) v(q_15) v(qc_0) v(qc_1) v(qc_2) v(qc_3) v(qc_4) v(qc_5) v(qc_6) v(qc_7) v(qc_8) v(qc_9) v(qc_10) v(qc_11) v(qc_12) v(qc_13) v(qc_14) v(qc_15)
+wrdata macro_1.txt v(clk) v(sleep) i(VDD) v(vdd) v(hdr_en) v(vddp) v(vvss) v(q_0) v(q_1) v(q_2) v(q_3) v(q_4) v(q_5) v(q_6) v(q_7) v(q_8) v(q_9) v(q_10) v(q_11) v(q_12) v(q_13) v(q_14) v(q_15) v(qc_0) v(qc_1) v(qc_2) v(qc_3) v(qc_4) v(qc_5) v(qc_6) v(qc_7) v(qc_8) v(qc_9) v(qc_10) v(qc_11) v(qc_12) v(qc_13) v(qc_14) v(qc_15) v(wwl_126) v(rwl_126) v(wwl_127) v(rwl_127)
 
+* Deep-sleep start woken at 25 MHz, then sleep entered from an active macro.
+* The time step may grow to 10 ms while CLK is stopped. Gear integration is
+* used because the trapezoidal rule rings at such steps, and gmin is lowered so
+* that it adds no leakage of its own.
 alterparam scenario = 2
 reset
-tran 1n $&stop_2
-wrdata macro_2.txt v(clk) v(sleep) i(VDD) v(vddp) v(vvss) v(q_0) v(q_1) v(q_2) v(q_3) v(q_4) v(q_5) v(q_6) v(q_7) v(q_8) v(q_9) v(q_10) v(q_11) v(q_12) v(q_13) v(q_14) v(q_15) v(qc_0) v(qc_1) v(qc_2) v(qc_3) v(qc_4) v(qc_5) v(qc_6) v(qc_7) v(qc_8) v(qc_9) v(qc_10) v(qc_11) v(qc_12) v(qc_13) v(qc_14) v(qc_15)
+option gmin=1e-18
+option method=gear
+tran 1n $&stop_2 0 10m
+wrdata macro_2.txt v(clk) v(sleep) i(VDD) v(vdd) v(hdr_en) v(vddp) v(vvss) v(q_0) v(q_1) v(q_2) v(q_3) v(q_4) v(q_5) v(q_6) v(q_7) v(q_8) v(q_9) v(q_10) v(q_11) v(q_12) v(q_13) v(q_14) v(q_15) v(qc_0) v(qc_1) v(qc_2) v(qc_3) v(qc_4) v(qc_5) v(qc_6) v(qc_7) v(qc_8) v(qc_9) v(qc_10) v(qc_11) v(qc_12) v(qc_13) v(qc_14) v(qc_15) v(wwl_126) v(rwl_126) v(wwl_127) v(rwl_127)
 .endc
 .end

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# macro_check.py          Errors, wake time and read energy of the macro bench
+# macro_check.py          Figures of the macro bench from its waveforms
 # ==============================================================================
 """Reads the waveforms that benches/macro.sp writes in its run folder and the
 words that the host must capture (benches/macro_expected.csv), and prints the
@@ -8,12 +8,21 @@ bench's figures as `name = value`."""
 
 import bisect
 import csv
+import math
 import os
 import sys
 
 BITS = 16
 VALID_SHARE = 0.2
-SCENARIOS = (1, 2)
+SETTLE_SHARE = 0.05
+WORDLINES = ("wwl_126", "rwl_126", "wwl_127", "rwl_127")
+
+# Sleep entered from an active macro counts only once VDDP has collapsed and
+# VVSS is close to its level.
+VDDP_COLLAPSED = 0.050
+VVSS_SETTLED = 0.010
+# Smaller steps between the three VVSS samples are taken as simulator noise.
+STEP_NOISE = 1e-5
 
 
 class BenchError(Exception):
@@ -127,27 +136,141 @@ def wake_time(waves, wake, reads, supply):
     return settled - falls[0]
 
 
-def highest_q(waves, window):
-    """Highest level of any Q pin over the window, in V."""
-    times = vector(waves, "time")
+def window_points(times, window):
     start, stop = float(window["time_ns"]) * 1e-9, float(window["access_ns"]) * 1e-9
     if not times[0] <= start < stop <= times[-1]:
-        raise BenchError("an asleep window lies outside the run")
-    points = [start] + [at for at in times if start < at < stop] + [stop]
-    return max(value_at(times, vector(waves, f"q_{bit}"), at) for bit in range(BITS) for at in points)
+        raise BenchError(f"the {window['kind']} window at {start * 1e9:.1f} ns lies outside the run")
+    return [start] + [at for at in times if start < at < stop] + [stop]
+
+
+def highest(waves, window, names):
+    """Highest level of any of the named vectors over the window, in V."""
+    times = vector(waves, "time")
+    points = window_points(times, window)
+    return max(value_at(times, vector(waves, name), at) for name in names for at in points)
+
+
+def highest_q(waves, window):
+    return highest(waves, window, [f"q_{bit}" for bit in range(BITS)])
 
 
 def read_energy(waves, window, supply):
     """Energy drawn from the macro's supply over the window, in J (i(VDD) is negative when it delivers)."""
     times, current = vector(waves, "time"), vector(waves, "i(vdd)")
-    start, stop = float(window["time_ns"]) * 1e-9, float(window["access_ns"]) * 1e-9
-    if not times[0] <= start < stop <= times[-1]:
-        raise BenchError("the energy window lies outside the run")
-    points = [start] + [at for at in times if start < at < stop] + [stop]
+    points = window_points(times, window)
     charge = 0.0
     for before, after in zip(points, points[1:]):
         charge += 0.5 * (value_at(times, current, before) + value_at(times, current, after)) * (after - before)
     return -charge * supply
+
+
+def glitch(waves, window):
+    """Height in V and width in s at half height of the highest pulse of any Q pin
+    over the window, taken from the pin's level at the window's start."""
+    times = vector(waves, "time")
+    points = window_points(times, window)
+    best = (0.0, 0.0)
+    for bit in range(BITS):
+        q = [value_at(times, vector(waves, f"q_{bit}"), at) for at in points]
+        height = max(q) - q[0]
+        if height <= best[0]:
+            continue
+        half = q[0] + height / 2
+        width = 0.0
+        for (t0, v0), (t1, v1) in zip(zip(points, q), zip(points[1:], q[1:])):
+            if v0 >= half and v1 >= half:
+                width += t1 - t0
+            elif v0 >= half or v1 >= half:
+                share = (half - v0) / (v1 - v0)
+                cross = t0 + share * (t1 - t0)
+                width += (cross - t0) if v0 >= half else (t1 - cross)
+        best = (height, width)
+    return best
+
+
+def wake_supply(waves, window, supply):
+    """Peak current from the supply in A, and the lowest VDD below its nominal level in V,
+    from SLEEP falling to the first access edge."""
+    times = vector(waves, "time")
+    points = window_points(times, window)
+    current = max(-value_at(times, vector(waves, "i(vdd)"), at) for at in points)
+    droop = max(supply - value_at(times, vector(waves, "vdd"), at) for at in points)
+    return current, droop
+
+
+def rails_settle(waves, window, supply):
+    """HDR_EN rising to the last moment at which VDDP is below 95% of VDD or VVSS above 5%
+    of VDD, before the first access edge, in s. Rails not settled by that edge are an error."""
+    times = vector(waves, "time")
+    start, stop = float(window["time_ns"]) * 1e-9, float(window["access_ns"]) * 1e-9
+    rises = crossings(times, vector(waves, "hdr_en"), supply / 2, start - 5e-9, stop)
+    if not rises:
+        raise BenchError(f"HDR_EN does not rise after {start * 1e9:.1f} ns")
+    vddp, vvss = vector(waves, "vddp"), vector(waves, "vvss")
+    if value_at(times, vddp, stop) < (1 - SETTLE_SHARE) * supply or value_at(times, vvss, stop) > SETTLE_SHARE * supply:
+        raise BenchError(f"VDDP or VVSS has not settled by the access edge at {stop * 1e9:.1f} ns")
+    last = crossings(times, vddp, (1 - SETTLE_SHARE) * supply, rises[0], stop)
+    last += crossings(times, vvss, SETTLE_SHARE * supply, rises[0], stop)
+    return (max(last) if last else rises[0]) - rises[0]
+
+
+def settle_remaining(first, second, third):
+    """Distance in V from the third of three equally spaced samples to the level that an
+    exponential through all three approaches; infinite where they do not approach one."""
+    step_before, step_after = second - first, third - second
+    if abs(step_after) <= STEP_NOISE:
+        return step_after
+    if step_before == 0 or not 0 < step_after / step_before < 1:
+        return math.inf
+    ratio = step_after / step_before
+    return step_after * ratio / (1 - ratio)
+
+
+def last_crossing(times, values, levels, start, stop):
+    """Last time in the span at which values cross any of the levels, or start."""
+    found = [at for level in levels for at in crossings(times, values, level, start, stop)]
+    return max(found, default=start)
+
+
+def retention(waves, window):
+    """Rail levels at the moment of wake after a sleep entered from an active macro.
+    For a deep sleep also the VVSS distance from its extrapolated level and the time
+    from entry to each rail's condition."""
+    times = vector(waves, "time")
+    wake, entry = float(window["time_ns"]) * 1e-9, float(window["access_ns"]) * 1e-9
+    if not times[0] <= entry < wake <= times[-1]:
+        raise BenchError(f"the retention window ending at {wake * 1e9:.1f} ns lies outside the run")
+    vddp, vvss = vector(waves, "vddp"), vector(waves, "vvss")
+    label = window.get("label") or ""
+    if not label:
+        raise BenchError("a retention row has no label")
+    found = {f"vddp_{label}_mv": value_at(times, vddp, wake) * 1e3,
+             f"vvss_{label}_mv": value_at(times, vvss, wake) * 1e3}
+    if label == "deep":
+        spacing = (wake - entry) / 4
+        samples = [value_at(times, vvss, wake - spacing * back) for back in (2, 1, 0)]
+        remaining = settle_remaining(*samples)
+        level = samples[2] + remaining
+        collapsed = value_at(times, vddp, wake)
+        found["vvss_unsettled_mv"] = abs(remaining) * 1e3
+        if collapsed < VDDP_COLLAPSED <= value_at(times, vddp, entry):
+            found["t_vddp_collapse_us"] = (last_crossing(times, vddp, [VDDP_COLLAPSED], entry, wake) - entry) * 1e6
+        if abs(remaining) < VVSS_SETTLED:
+            bounds = [level - VVSS_SETTLED, level + VVSS_SETTLED]
+            found["t_vvss_settle_us"] = (last_crossing(times, vvss, bounds, entry, wake) - entry) * 1e6
+    return found
+
+
+def retention_failures(results):
+    """Reasons why the deep sleep did not reach the state that its wake must start from."""
+    failures = []
+    if "vddp_deep_mv" not in results:
+        return failures
+    if results["vddp_deep_mv"] >= VDDP_COLLAPSED * 1e3:
+        failures.append(f"VDDP is {results['vddp_deep_mv']:.1f} mV at the wake from deep sleep")
+    if results["vvss_unsettled_mv"] >= VVSS_SETTLED * 1e3:
+        failures.append(f"VVSS is {results['vvss_unsettled_mv']:.1f} mV from its level at the wake from deep sleep")
+    return failures
 
 
 # ------------------------------------------------------------------------------
@@ -158,10 +281,12 @@ def figures(folder, expected_path, supply):
         rows = list(csv.DictReader(line for line in source if not line.startswith("#")))
     if not rows:
         raise BenchError(f"{expected_path} holds no rows")
-    results, errors, asleep = {}, 0, []
-    for scenario in SCENARIOS:
+    scenarios = sorted({row["scenario"] for row in rows}, key=int)
+    results, errors = {}, 0
+    asleep, wordlines, currents, droops, rails, glitches = [], [], [], [], [], []
+    for scenario in scenarios:
         waves = read_waveforms(os.path.join(folder, f"macro_{scenario}.txt"))
-        mine = [row for row in rows if row["scenario"] == str(scenario)]
+        mine = [row for row in rows if row["scenario"] == scenario]
         reads = [row for row in mine if row["kind"] == "read"]
         wrong = wrong_bits(waves, reads, supply)
         errors += wrong
@@ -171,13 +296,35 @@ def figures(folder, expected_path, supply):
             seconds = wake_time(waves, wakes[0], reads, supply)
             if seconds is not None:
                 results[f"t_wake_{scenario}_ns"] = seconds * 1e9
+        for window in wakes:
+            current, droop = wake_supply(waves, window, supply)
+            currents.append(current)
+            droops.append(droop)
+            rails.append(rails_settle(waves, window, supply))
         for window in (row for row in mine if row["kind"] == "asleep"):
             asleep.append(highest_q(waves, window))
+            wordlines.append(highest(waves, window, WORDLINES))
         for window in (row for row in mine if row["kind"] == "energy"):
             results["read_energy_pj"] = read_energy(waves, window, supply) * 1e12
+        for window in (row for row in mine if row["kind"] == "glitch"):
+            glitches.append(glitch(waves, window))
+        for window in (row for row in mine if row["kind"] == "retention"):
+            results.update(retention(waves, window))
     if not asleep:
         raise BenchError(f"{expected_path} has no asleep window")
+    if not currents:
+        raise BenchError(f"{expected_path} has no wake")
+    if not any(row["kind"] == "retention" for row in rows):
+        raise BenchError(f"{expected_path} has no sleep entered from an active macro")
     results["q_asleep_mv"] = max(asleep) * 1e3
+    results["wl_asleep_mv"] = max(wordlines) * 1e3
+    results["i_wake_peak_ma"] = max(currents) * 1e3
+    results["vdd_droop_mv"] = max(droops) * 1e3
+    results["t_rails_ns"] = max(rails) * 1e9
+    if glitches:
+        height, width = max(glitches)
+        results["q_glitch_mv"] = height * 1e3
+        results["q_glitch_ns"] = width * 1e9
     results["errors"] = errors
     if "t_wake_1_ns" in results:
         results["t_wake_ns"] = results["t_wake_1_ns"]
@@ -196,12 +343,15 @@ def main(argv=None):
         return 1
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
-    missing = [name for name in ("errors", "t_wake_ns", "read_energy_pj") if name not in results]
+    missing = [name for name in ("errors", "t_wake_ns", "read_energy_pj", "q_glitch_mv") if name not in results]
     if missing:
         print(f"macro_check: no {', '.join(missing)}: the first read after wake was wrong or a window is missing",
               file=sys.stderr)
         return 1
-    return 0
+    failures = retention_failures(results)
+    for failure in failures:
+        print(f"macro_check: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ committed; regenerate them with `make bench-parts`."""
 
 import argparse
 import csv
+import math
 import sys
 from dataclasses import dataclass
 
@@ -19,6 +20,12 @@ INITIAL = {127: CHECKER, 126: INVERSE}
 EDGE_NS = 0.1
 FIRST_EDGE_NS = 50.0
 SETTLE_NS = 5.0
+
+# Sleep entered from an active macro, woken 20 us after entry. At ff_hot VDDP
+# is then about half collapsed. The deep sleep that VDDP needs to fall under
+# 50 mV at ss_cold (about 1.7 s) is not simulated here, because the bench's time
+# step does not grow while asleep.
+EARLY_SLEEP_NS = 20e3
 
 
 @dataclass
@@ -59,15 +66,23 @@ def main_sequence():
         idle(slow, sleep=1, note="asleep, SLEEP falls after this edge"),
         read(slow, 127, "first read after deep sleep at 10 MHz"),
         read(slow, 126),
-        write(fast, 127, INVERSE, "inverse into row 127"),
+        write(fast, 127, 0x0FF0),
         write(fast, 126, CHECKER),
+        write(fast, 127, INVERSE, "inverse into row 127"),
         read(fast, 127),
         read(fast, 126),
-        write(fast, 127, CHECKER, "write row 127 then read row 126"),
+        write(fast, 127, 0x3C3C, "write row 127 then read row 126"),
         read(fast, 126, "row 126 must not have taken row 127's word"),
         read(fast, 127),
+        write(fast, 126, 0xC3C3, "write row 126 then read row 127"),
+        read(fast, 127, "row 127 must not have taken row 126's word"),
+        read(fast, 126),
+        write(fast, 127, 0xFFFF),
         write(fast, 126, 0x0000),
-        read(fast, 126, "all-zero word, read energy"),
+        read(fast, 126),
+        read(fast, 126, "read of 0 after a read of 0, Q glitch"),
+        read(fast, 127),
+        read(fast, 126, "all-zero word after a read of row 127, read energy"),
         idle(fast),
         write(fast, 126, INVERSE),
         read(fast, 127, "read on the edge that samples SLEEP high", sleep=1),
@@ -81,23 +96,38 @@ def main_sequence():
     return cycles
 
 
-def deep_wake_fast():
-    """Deep sleep, wake at 25 MHz straight into a read and a write."""
-    slow, fast = 100.0, 40.0
+def sleep_entry(period, asleep_ns, label):
+    """Entry edges 0 to 2, CLK stopped, and the edge after which SLEEP falls asleep_ns after edge 2."""
     return [
-        idle(slow, sleep=1, reset=0, note="reset held"),
-        idle(slow, sleep=1, note="reset released"),
-        idle(slow, sleep=1),
+        idle(period, sleep=1, note="entry edge 0"),
+        idle(period, sleep=1, note="entry edge 1"),
+        idle(period, sleep=1, stop_ns=asleep_ns - period - 1.0, note=f"{label} entry, CLK stopped"),
+        idle(period, sleep=1, note=f"{label} wake, SLEEP falls after this edge"),
+    ]
+
+
+def retention_from_active():
+    """Deep sleep, wake at 25 MHz straight into a read, then words written while awake
+    and read back after a sleep of 20 us entered from the active macro."""
+    fast = 40.0
+    return [
+        idle(fast, sleep=1, reset=0, note="reset held"),
+        idle(fast, sleep=1, note="reset released"),
+        idle(fast, sleep=1),
         idle(fast, sleep=1, note="asleep, SLEEP falls after this edge"),
         read(fast, 127, "first read after deep sleep at 25 MHz"),
-        write(fast, 126, CHECKER),
+        write(fast, 126, 0xF00F),
         read(fast, 126),
         read(fast, 127),
+        write(fast, 127, 0x0FF0),
+        *sleep_entry(fast, EARLY_SLEEP_NS, "early"),
+        read(fast, 127, "first read after 20 us asleep"),
+        read(fast, 126),
         idle(fast),
     ]
 
 
-SCENARIOS = {1: main_sequence, 2: deep_wake_fast}
+SCENARIOS = {1: main_sequence, 2: retention_from_active}
 
 
 # ------------------------------------------------------------------------------
@@ -146,7 +176,7 @@ def check_protocol(cycles):
 
 
 def expected_reads(cycles, times):
-    """(capture time, word, note) for every read, from a model of the two real rows."""
+    """(capture time, word, note, access time) for every read, from a model of the two real rows."""
     rows = dict(INITIAL)
     captures = []
     for index, cycle in enumerate(cycles):
@@ -157,6 +187,31 @@ def expected_reads(cycles, times):
                 raise ValueError("a read needs one more edge to be captured")
             captures.append((times[index + 1] + SETTLE_NS, rows[cycle.row], cycle.note, times[index]))
     return captures
+
+
+def check_row_changes(cycles):
+    """The two real rows hold different words whenever an access changes row, so that a
+    word carried into the wrong row by an early latch shows as wrong bits."""
+    rows, previous = dict(INITIAL), None
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "idle":
+            continue
+        if previous is not None and cycle.row != previous and rows[ROWS[0]] == rows[ROWS[1]]:
+            raise ValueError(f"cycle {index}: row change while both rows hold {rows[ROWS[0]]:04x}")
+        if cycle.op == "write":
+            rows[cycle.row] = cycle.word
+        previous = cycle.row
+
+
+def retention_rows(cycles, times):
+    """(label, entry edge, SLEEP fall) of every sleep entered from an active macro."""
+    found = []
+    for index, cycle in enumerate(cycles):
+        if cycle.note.endswith("entry, CLK stopped"):
+            label = cycle.note.split()[0]
+            wake = next(later for later in range(index + 1, len(cycles)) if not cycles[later].sleep)
+            found.append((label, times[index], times[wake - 1] + 1.0))
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -211,6 +266,13 @@ def host_sources(cycles, times, end):
     return sources
 
 
+def stop_time(end_ns):
+    """end_ns rounded up to six significant digits, since ngspice prints a csparam
+    into the tran line with six."""
+    step = 10.0 ** (math.floor(math.log10(end_ns)) - 5)
+    return math.ceil(round(end_ns / step, 6)) * step
+
+
 def pwl(points):
     body = " ".join(f"{time:.3f}n {'{vdd}' if level else '0'}" for time, level in points)
     return f"PWL({body})"
@@ -225,6 +287,7 @@ UNSELECTED_CELL = {"WWL": "0", "RWL": "0", "RWLB": "vddp", "VDD": "vdd", "VVSS":
                    "WBL": "wbl_{c}", "WBLB": "wblb_{c}", "RBL": "rbl_{c}",
                    "Q": "lq_{c}", "QB": "lqb_{c}", "X": "lx_{c}", "Y": "ly_{c}"}
 ROW_INPUTS = {"PA": "pa", "PB": "pb", "WLEN_R": "wlen_r_far", "WLEN_W": "wlen_w_far"}
+RWLB_WIRE_FF = 15.0
 
 
 def subcircuit_devices(path, name):
@@ -297,7 +360,7 @@ def slice_lines(cell_path="cells/bitcell10t.spice", driver_path="cells/row_drive
             lines.append(f"Cwire_{stem}_near_{line} {stem}_near_{line} 0 35f")
             lines.append(f"Cwire_{stem}_{line} {stem}_{line} 0 35f")
 
-    lines.append("* gate loads of the 126 unselected row drivers; rows 126 and 127 are real")
+    lines.append("* gate loads of the 126 unselected row drivers, clamps included; rows 126 and 127 are real")
     for pin, stem in ROW_INPUTS.items():
         if stem.startswith("wlen"):
             lines += row_driver_loads(driver_devices, pin, stem, OTHER_ROWS)
@@ -307,6 +370,11 @@ def slice_lines(cell_path="cells/bitcell10t.spice", driver_path="cells/row_drive
     for line in range(16):
         real = sum(1 for row in ROWS if row // 8 == line)
         lines += row_driver_loads(driver_devices, "PB", f"pb_{line}", 8 - real)
+    lines += row_driver_loads(driver_devices, "CLAMP", "clamp", OTHER_ROWS)
+
+    lines.append("* RWLB wires of the 126 unselected rows, 16 cells of 4.5 um each, held at VDDP by")
+    lines.append("* their row gates; the MR4 gates on them are in the lumped cells above")
+    lines.append(f"Crwlb_rest vddp 0 {OTHER_ROWS * RWLB_WIRE_FF / 1000:.3f}p")
 
     lines.append("* stored words at the start of deep sleep, low nodes at the VVSS of deep sleep")
     for row in ROWS:
@@ -326,17 +394,21 @@ def write_outputs(include_path, slice_path, expected_path):
     for number, make in SCENARIOS.items():
         cycles = make()
         check_protocol(cycles)
+        check_row_changes(cycles)
         times, end = edges(cycles)
         built[number] = (cycles, times, end, host_sources(cycles, times, end))
 
     lines = ["* macro_stimulus.inc: generated by benches/macro_parts.py; do not edit",
-             "* Host sources of both scenarios, chosen by the parameter scenario (1 or 2)."]
+             "* Host sources of every scenario, chosen by the parameter scenario."]
     for number, (_, _, end, _) in built.items():
-        lines.append(f".csparam stop_{number} = {end:.3f}n")
+        lines.append(f".csparam stop_{number} = {stop_time(end):.6g}n")
     for name in built[1][3]:
         for number, (_, _, _, sources) in built.items():
             lines.append(f"Vhost_{name}_{number} host_{name}_{number} 0 {pwl(sources[name])}")
-        lines.append(f"Bhost_{name} host_{name} 0 V = v(host_{name}_1)*(2-{{scenario}}) + v(host_{name}_2)*({{scenario}}-1)")
+        choice = f"v(host_{name}_{len(built)})"
+        for number in sorted(built)[-2::-1]:
+            choice = f"({{scenario}} == {number} ? v(host_{name}_{number}) : {choice})"
+        lines.append(f"Bhost_{name} host_{name} 0 V = {choice}")
     with open(include_path, "w") as include:
         include.write("\n".join(lines) + "\n")
 
@@ -346,19 +418,26 @@ def write_outputs(include_path, slice_path, expected_path):
     with open(expected_path, "w", newline="") as expected:
         expected.write("# macro_expected.csv: generated by benches/macro_parts.py; do not edit\n")
         table = csv.writer(expected)
-        table.writerow(["scenario", "kind", "time_ns", "word", "access_ns", "note"])
+        table.writerow(["scenario", "kind", "time_ns", "word", "access_ns", "label", "note"])
         for number, (cycles, times, _, _) in built.items():
             for capture, word, note, access in expected_reads(cycles, times):
-                table.writerow([number, "read", f"{capture:.3f}", f"{word:04x}", f"{access:.3f}", note])
+                table.writerow([number, "read", f"{capture:.3f}", f"{word:04x}", f"{access:.3f}", "", note])
             for start, stop in asleep_windows(cycles, times):
-                table.writerow([number, "asleep", f"{start:.3f}", "", f"{stop:.3f}", "ISO high, Q must stay low"])
+                table.writerow([number, "asleep", f"{start:.3f}", "", f"{stop:.3f}", "", "ISO high, Q must stay low"])
             for index, cycle in enumerate(cycles):
                 if index and cycles[index - 1].sleep and not cycle.sleep:
-                    table.writerow([number, "wake", f"{times[index - 1] + 1.0:.3f}", "", f"{times[index]:.3f}", "SLEEP falls"])
+                    table.writerow([number, "wake", f"{times[index - 1] + 1.0:.3f}", "", f"{times[index]:.3f}", "",
+                                    "SLEEP falls"])
                 if "read energy" in cycle.note:
-                    start = times[index] + cycle.period_ns / 2
                     stop = times[index + 1] + cycles[index + 1].period_ns / 2
-                    table.writerow([number, "energy", f"{start:.3f}", "", f"{stop:.3f}", "falling edge to falling edge"])
+                    table.writerow([number, "energy", f"{times[index]:.3f}", "", f"{stop:.3f}", "",
+                                    "rising edge of the read to the falling edge after it"])
+                if "Q glitch" in cycle.note:
+                    table.writerow([number, "glitch", f"{times[index]:.3f}", "", f"{times[index + 1]:.3f}", "",
+                                    "Q between the edges of a read of 0 after a read of 0"])
+            for label, entry, wake in retention_rows(cycles, times):
+                table.writerow([number, "retention", f"{wake:.3f}", "", f"{entry:.3f}", label,
+                                "SLEEP falls, entry edge 2 as access time"])
 
 
 def main(argv=None):

@@ -11,10 +11,13 @@
 * ------------------------------------------------------------------------------
 * Periphery header
 * ------------------------------------------------------------------------------
-* 120 um keeps the drop under 5% while 16 read bitlines precharge at once.
-* At L=0.15 an off pfet_01v8 leaks near 320 pA/um at tt, so the header is drawn
-* at L=0.18, which cuts that to about 5 pA/um for 16% more on-resistance.
-XHDR      VDDP header_gate VDD VDD sky130_fd_pr__pfet_01v8 w=5.00 l=0.18 m=24 ad=1.4500 as=1.4500 pd=10.58 ps=10.58
+* Off with VDDP at 0 V, a 5 um pfet_01v8 leaks 423 pA at L=0.15, 1.1 pA at 0.18
+* and 0.02 to 0.04 pA from 0.25 to 0.35 um at tt, 27 C (0.5 to 1.0 pA at ff, 70 C,
+* 1.98 V). L=0.30 sits on that flat part inside the model's 0.25 to 0.5 um bin,
+* away from the bin edge at 0.18 um, and 6 um fingers keep clear of the width
+* edges at 5 and 7 um. 228 um keeps the drop under 5% at every corner with all
+* 16 read bitlines precharging from 0 V at once.
+XHDR      VDDP header_gate VDD VDD sky130_fd_pr__pfet_01v8 w=6.00 l=0.30 m=38 ad=1.7400 as=1.7400 pd=12.58 ps=12.58
 
 * ------------------------------------------------------------------------------
 * Array footer and sleep clamp
@@ -28,9 +31,10 @@ XCLAMP    VVSS VVSS        VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=1.00      ad
 * ------------------------------------------------------------------------------
 * Header gate driver, always on
 * ------------------------------------------------------------------------------
-* The long pull-down ramps the header gate over several ns to limit inrush.
+* The long pull-down slews the header gate from 90% to 10% in about 35 ns at
+* ss_cold to limit inrush, and both rails still settle within 24 ns of HDR_EN.
 XHDR_P    header_gate HDR_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHDR_N    header_gate HDR_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHDR_N    header_gate HDR_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Footer gate driver, always on

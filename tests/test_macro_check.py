@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import importlib.util
+import math
 import os
 
 import pytest
@@ -53,6 +54,133 @@ def test_highest_q_while_asleep_in_either_order():
     assert figures("asleep_high_second")["q_asleep_mv"] == pytest.approx(700.0, abs=0.1)
 
 
+def test_highest_wordline_while_asleep_in_either_order():
+    assert figures("good")["wl_asleep_mv"] == pytest.approx(0.0, abs=0.1)
+    assert figures("asleep_high_first")["wl_asleep_mv"] == pytest.approx(400.0, abs=0.1)
+    assert figures("asleep_high_second")["wl_asleep_mv"] == pytest.approx(400.0, abs=0.1)
+
+
+# ------------------------------------------------------------------------------
+# Wake: supply and rails
+# ------------------------------------------------------------------------------
+def test_inrush_and_droop_of_the_worse_wake():
+    results = figures("good")
+    assert results["i_wake_peak_ma"] == pytest.approx(2.0, abs=0.01)
+    assert results["vdd_droop_mv"] == pytest.approx(20.0, abs=0.1)
+
+
+@pytest.mark.parametrize("case", ["wake_first", "wake_second"])
+def test_worst_wake_in_either_order(case):
+    results = figures(case)
+    assert results["i_wake_peak_ma"] == pytest.approx(5.0, abs=0.01)
+    assert results["vdd_droop_mv"] == pytest.approx(50.0, abs=0.1)
+    # VDDP reaches 95% at 11 + 0.95 * 14 ns, HDR_EN is at half supply at 10.5 ns
+    assert results["t_rails_ns"] == pytest.approx(13.8, abs=0.01)
+
+
+def test_rails_settle_from_hdr_en_rising():
+    # VDDP reaches 95% at 11 + 0.95 * 9 ns; VVSS falls under 5% earlier
+    assert figures("good")["t_rails_ns"] == pytest.approx(9.05, abs=0.01)
+
+
+def test_rails_not_settled_by_the_access_edge_fail():
+    with pytest.raises(macro_check.BenchError, match="settled"):
+        figures("rails_late")
+
+
+# ------------------------------------------------------------------------------
+# Read-0 glitch on Q
+# ------------------------------------------------------------------------------
+def test_glitch_height_and_width_at_half_height():
+    results = figures("good")
+    assert results["q_glitch_mv"] == pytest.approx(600.0, abs=0.1)
+    assert results["q_glitch_ns"] == pytest.approx(5.0, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["glitch_first", "glitch_second"])
+def test_highest_glitch_in_either_order(case):
+    # The lower pulse is the wider one, so a width taken from it would read 19 ns.
+    results = figures(case)
+    assert results["q_glitch_mv"] == pytest.approx(600.0, abs=0.1)
+    assert results["q_glitch_ns"] == pytest.approx(5.0, abs=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Sleep entered from an active macro
+# ------------------------------------------------------------------------------
+def test_rail_levels_at_each_wake():
+    results = figures("good")
+    assert results["vddp_early_mv"] == pytest.approx(1800 * math.exp(-0.2), abs=0.1)
+    assert results["vvss_early_mv"] == pytest.approx(400 * (1 - math.exp(-0.1)), abs=0.1)
+    assert results["vddp_deep_mv"] == pytest.approx(1800 * math.exp(-10), abs=0.01)
+    assert results["vvss_deep_mv"] == pytest.approx(400 * (1 - math.exp(-5)), abs=0.1)
+
+
+def test_vvss_distance_from_its_extrapolated_level():
+    assert figures("good")["vvss_unsettled_mv"] == pytest.approx(400 * math.exp(-5), abs=0.05)
+
+
+def test_time_from_entry_to_each_condition():
+    results = figures("good")
+    assert results["t_vddp_collapse_us"] == pytest.approx(100 * math.log(36), abs=0.5)
+    assert results["t_vvss_settle_us"] == pytest.approx(200 * math.log(40), abs=1.0)
+
+
+def test_settled_deep_sleep_passes():
+    assert macro_check.retention_failures(figures("good")) == []
+
+
+@pytest.mark.parametrize("case, reason", [("vddp_high", "VDDP"), ("vvss_unsettled", "VVSS")])
+def test_deep_sleep_not_reached_fails_the_bench(case, reason, monkeypatch, capsys):
+    results = figures(case)
+    assert any(reason in failure for failure in macro_check.retention_failures(results))
+    assert f"t_{reason.lower()}_" not in " ".join(results)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", os.path.join(CASES, case))
+    assert macro_check.main([os.path.join(CASES, "expected.csv")]) == 1
+    assert reason in capsys.readouterr().err
+
+
+def test_good_case_passes_as_a_whole(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", os.path.join(CASES, "good"))
+    assert macro_check.main([os.path.join(CASES, "expected.csv")]) == 0
+
+
+@pytest.mark.parametrize("first, second, third, remaining", [
+    (0.0, 0.3, 0.39, 0.09 * 0.3 / 0.7),     # rising: 0.3, then 0.3 of that
+    (1.0, 0.5, 0.25, -0.25),                # falling, halving each step
+    (0.3, 0.3, 0.3, 0.0),                   # flat
+])
+def test_exponential_extrapolation(first, second, third, remaining):
+    assert macro_check.settle_remaining(first, second, third) == pytest.approx(remaining, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second, third", [
+    (0.0, 0.1, 0.2),                        # straight line, no level
+    (0.0, 0.1, 0.3),                        # speeding up
+    (0.0, 0.1, 0.05),                       # turned back
+])
+def test_no_exponential_approach_is_unsettled(first, second, third):
+    assert math.isinf(macro_check.settle_remaining(first, second, third))
+
+
+def test_missing_sleep_from_active_fails(tmp_path):
+    expected = tmp_path / "expected.csv"
+    with open(os.path.join(CASES, "expected.csv")) as source:
+        expected.write_text("".join(line for line in source if ",retention," not in line))
+    with pytest.raises(macro_check.BenchError, match="entered from an active macro"):
+        macro_check.figures(os.path.join(CASES, "good"), str(expected), 1.8)
+
+
+def test_retention_row_without_label_fails(tmp_path):
+    expected = tmp_path / "expected.csv"
+    with open(os.path.join(CASES, "expected.csv")) as source:
+        expected.write_text(source.read().replace(",early,", ",,"))
+    with pytest.raises(macro_check.BenchError, match="label"):
+        macro_check.figures(os.path.join(CASES, "good"), str(expected), 1.8)
+
+
 # ------------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------------
@@ -84,7 +212,7 @@ def test_missing_supply_fails(monkeypatch):
 # Input forms that ngspice and the generator write
 # ------------------------------------------------------------------------------
 def test_source_current_named_in_upper_case(tmp_path):
-    for name in ("macro_1.txt", "macro_2.txt"):
+    for name in ("macro_1.txt", "macro_2.txt", "macro_3.txt"):
         with open(os.path.join(CASES, "good", name)) as source:
             text = source.read().replace("i(vdd)", "i(VDD)", 1)
         (tmp_path / name).write_text(text)

@@ -2,12 +2,20 @@
 # test_macro_parts.py          Committed generated files match their generators
 # ==============================================================================
 
+import csv
+import importlib.util
 import os
 import subprocess
 import sys
 
+import pytest
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARTS = ("macro_stimulus.inc", "macro_slice.inc", "macro_expected.csv")
+
+spec = importlib.util.spec_from_file_location("macro_parts", os.path.join(ROOT, "benches", "macro_parts.py"))
+macro_parts = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(macro_parts)
 
 
 def test_committed_parts_are_regenerated_unchanged(tmp_path):
@@ -19,11 +27,70 @@ def test_committed_parts_are_regenerated_unchanged(tmp_path):
             assert (tmp_path / name).read_text() == committed.read(), name
 
 
-def test_expected_words_cover_both_scenarios_and_every_kind():
+def expected_rows():
     with open(os.path.join(ROOT, "benches", "macro_expected.csv")) as source:
-        rows = [line.split(",") for line in source if not line.startswith(("#", "scenario"))]
-    assert {(row[0], row[1]) for row in rows} >= {("1", "read"), ("1", "wake"), ("1", "energy"),
-                                                  ("2", "read"), ("2", "wake")}
+        return list(csv.DictReader(line for line in source if not line.startswith("#")))
+
+
+def test_expected_words_cover_every_scenario_and_kind():
+    kinds = {(row["scenario"], row["kind"]) for row in expected_rows()}
+    assert kinds >= {("1", "read"), ("1", "wake"), ("1", "energy"), ("1", "glitch"),
+                     ("2", "read"), ("2", "wake"), ("2", "retention")}
+
+
+def test_sleeps_entered_from_an_active_macro():
+    rows = {row["label"]: row for row in expected_rows() if row["kind"] == "retention"}
+    assert set(rows) == {"early"}
+    lengths = {label: float(row["time_ns"]) - float(row["access_ns"]) for label, row in rows.items()}
+    assert lengths["early"] == pytest.approx(macro_parts.EARLY_SLEEP_NS)
+
+
+def test_every_word_written_before_a_sleep_is_read_after_it():
+    cycles = macro_parts.retention_from_active()
+    times, _ = macro_parts.edges(cycles)
+    for label, entry, wake in macro_parts.retention_rows(cycles, times):
+        written = {cycle.row for cycle, at in zip(cycles, times) if cycle.op == "write" and at < entry}
+        after = [cycle for cycle, at in zip(cycles, times) if at > wake]
+        assert {cycle.row for cycle in after[:len(written)] if cycle.op == "read"} == written, label
+
+
+def test_energy_read_changes_row():
+    cycles = macro_parts.main_sequence()
+    accesses = [cycle for cycle in cycles if cycle.op != "idle"]
+    index = next(number for number, cycle in enumerate(accesses) if "read energy" in cycle.note)
+    assert accesses[index].row != accesses[index - 1].row
+
+
+def test_row_change_between_equal_words_is_refused():
+    same = [macro_parts.write(40.0, 127, macro_parts.INVERSE), macro_parts.read(40.0, 126)]
+    with pytest.raises(ValueError, match="row change"):
+        macro_parts.check_row_changes(same)
+    different = [macro_parts.write(40.0, 127, 0x0FF0), macro_parts.read(40.0, 126)]
+    macro_parts.check_row_changes(different)
+
+
+@pytest.mark.parametrize("make", list(macro_parts.SCENARIOS.values()))
+def test_latch_race_checked_in_both_directions(make):
+    cycles = make()
+    macro_parts.check_row_changes(cycles)
+    if make is macro_parts.main_sequence:
+        pairs = {(first.row, second.row) for first, second in zip(cycles, cycles[1:])
+                 if first.op == "write" and second.op == "read" and first.row != second.row}
+        assert pairs == {(127, 126), (126, 127)}
+
+
+@pytest.mark.parametrize("end, stop", [(2090.0, 2090.0), (30021108.0, 30021200.0), (4000021001.0, 4000030000.0)])
+def test_stop_time_rounds_up_to_six_digits(end, stop):
+    assert macro_parts.stop_time(end) == pytest.approx(stop)
+    assert float(f"{macro_parts.stop_time(end):.6g}") >= end
+
+
+def test_slice_carries_the_clamp_gates_and_rwlb_wires():
+    lines = macro_parts.slice_lines(os.path.join(ROOT, "cells", "bitcell10t.spice"),
+                                    os.path.join(ROOT, "cells", "row_driver.spice"))
+    clamps = [line for line in lines if line.split()[2:3] == ["clamp"]]
+    assert len(clamps) == 2 and all(line.endswith("m=126") for line in clamps)
+    assert any(line.startswith("Crwlb_rest vddp 0") for line in lines)
 
 
 def test_committed_row_decoder_is_regenerated_unchanged(tmp_path):

@@ -64,3 +64,16 @@ def test_crossings_reach_both_ends_of_each_range():
     supplies = {point.at["vdd"] for point in points}
     assert temps == {0, 70} and supplies == {1.62, 1.98}
     assert [point.label for point in points if point.bench == "macro"] == ["ff 0 C 1.98 V"]
+
+
+def test_rerun_of_one_bench_keeps_the_other_rows(tmp_path):
+    table = tmp_path / "table.csv"
+    first = sweeps.Point("ss 70 C 1.62 V", "hold", "ss_cold", {"temp": 70, "vdd": 1.62}, ("hnm_mv",))
+    second = sweeps.Point("ff 0 C 1.98 V", "macro", "ff_hot", {"temp": 0, "vdd": 1.98}, ("errors",))
+    sweeps.write_table(str(table), "crossings", [(first, "met", {"hnm_mv": 521.7}, ""),
+                                                 (second, "failed", {}, "timed out")])
+    kept = [row for row in sweeps.read_table(str(table)) if row["bench"] != "macro"]
+    sweeps.write_table(str(table), "crossings", [(second, "met", {"errors": 0.0}, "")], kept)
+    rows = sweeps.read_table(str(table))
+    assert [(row["bench"], row["status"]) for row in rows] == [("hold", "met"), ("macro", "met")]
+    assert rows[0]["hnm_mv"] == "521.7" and rows[1]["errors"] == "0" and rows[1]["hnm_mv"] == ""

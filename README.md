@@ -56,8 +56,15 @@ edge of CLK.
 | WEN      | in  | write enable, low                                                |
 | A[6:0]   | in  | row address                                                      |
 | D[15:0]  | in  | write data                                                       |
-| Q[15:0]  | out | read data, valid before the next rising edge, low in sleep       |
+| Q[15:0]  | out | read data, valid before the next rising edge, low in sleep; see below |
 | VDD, VSS | pwr | 1.62 to 1.98 V, 0 to 70 C                                        |
+
+The Q latch opens with SAE, before the wordline rises, while the read bitline
+is still at its precharge level, so every read first drives Q high. A read of
+0 therefore shows a pulse on Q before Q settles low, even after a read of 0.
+In the macro bench this pulse reached 1786 mV for 2.09 ns at tt and 1628 mV
+for 3.01 ns at ss_cold (schematic, bitcell extracted). The host must sample Q
+only on the next rising edge.
 
 ## 3. Results
 
