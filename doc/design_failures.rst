@@ -67,3 +67,16 @@ picoamperes at the cold corners, and at ss_cold it still drifted by 9.5 mV over
 the last tenth of the 20 ms run (5.9 mV at sf_cold), which fails the settling
 row. The sleep run now lasts 200 ms with time steps of up to 200 us, and the
 drift is 0.013 mV at ss_cold and 0.11 mV at sf_cold.
+
+7. Sleep from an active macro too long to simulate
+==================================================
+
+A sleep entered from the active macro must last until VDDP has fallen under
+50 mV, and scratch runs found VDDP decaying with a time constant near 0.5 s at
+ss_cold (1.36 V at 20 ms, 0.42 V at 0.5 s), because only the leakage of the
+off periphery discharges it. In the macro bench the time step stayed near
+20 ns while asleep, even with VDDP collapsed, so a sleep of 4 s overran the
+bench's 40 minutes at tt and ss_cold. The cause of the short steps was not
+found. The bench now wakes 20 us after entry, and the deep sleep stays open
+on the pending list. A discharge nFET on VDDP gated by the header gate
+collapsed VDDP in 1.5 us in a scratch run at tt and is the likely fix.

@@ -310,7 +310,9 @@ every run, failures included, and names the date of the run.
        Every column, hold and sleep run met its rows. The slowest access was
        3.13 ns (ss 70 C 1.62 V), the least read-one margin 616 mV (ff 70 C
        1.62 V), the least hold margin 439 mV (sf 70 C 1.62 V) and the
-       highest sleep current 11.4 nA (ff 70 C 1.62 V). @MACRO_CROSSING@
+       highest sleep current 11.4 nA (ff 70 C 1.62 V). The macro bench at ff 0 C 1.98 V read
+       every bit right, with 150.9 ns from SLEEP falling to the first correct
+       read and Q at most 21.4 mV while isolated.
    * - ``make sleep-curve``
      - ``doc/sleep_curve.csv``
      - Sleep current at 1.8 V and 0, 27, 37 and 70 C at tt, ss and ff, by

@@ -66,46 +66,109 @@ In the macro bench this pulse reached 1786 mV for 2.09 ns at tt and 1628 mV
 for 3.01 ns at ss_cold (schematic, bitcell extracted). The host must sample Q
 only on the next rising edge.
 
-## 3. Results
+## 3. Bitcell and tile
 
-The table below gives the specification's rows with their figures. Every
-transistor figure comes from the schematic, because no block is drawn yet and
-wire loads are estimates. The figures come from
-`signoff run signoff/becwell.toml`, run by `.ci/run` in a clean clone on
-2026-12-23, which ended SIGNOFF OPEN with every open item in the pending list. The column headed tt gives each bench's figure at the
-typical corner (1.8 V, 27 C), and the next column the worst over the corners
-that the row names. Each hold figure is the worst of 20 mismatch samples.
+The bitcell and an 8 by 8 tile of it are drawn by `layout/bitcell_tile.py`
+with plain klayout.db shapes (`make layout` writes them to `build/gds/`). The
+cell pitch is 3.525 um by 4.505 um, 15.88 um2, and every cell carries its own
+substrate and well taps, shared with its mirrored neighbour. VVSS has a rail of
+its own and never touches the substrate. Wordlines and rails run on metal1,
+and on metal2 every read bitline runs between its own WBL and WBLB, which the
+write driver holds high outside writes, so no two RBLs face each other.
 
-| Row                      | Figure                   | Limit     | tt      | Worst of the row        | Status        |
-|--------------------------|--------------------------|-----------|---------|-------------------------|---------------|
-| function_typical         | macro.errors             | 0 bits    | 0       | 0 (tt)                  | met           |
-| function                 | macro.errors             | 0 bits    | 0       | 0 (all five corners)    | met           |
-| read_access              | column.t_access_ns       | 10 ns     | 1.42    | 2.47 (ss_cold)          | met           |
-| read_one_margin          | column.read1_margin_mv   | 300 mV    | 752     | 590 (ff_hot, 1.62 V)    | met           |
-| read_one_margin_mismatch | column.read1_margin_mv   | 300 mV    |         | 576 (ff_hot, 1.62 V)    | met           |
-| retention_hnm            | hold.hnm_mv              | 120 mV    | 522     | 395 (sf_cold)           | met           |
-| sleep_current            | sleep.i_sleep_na         | 150 nA    | 17.0    | 17.0 (tt)               | met           |
-| wake_time                | macro.t_wake_ns          | 200 ns    | 151.5   | 152.6 (ss_cold)         | met           |
-| read_energy              | macro.read_energy_pj     | 20 pJ     | 11.9    | 11.9 (tt)               | met           |
-| clamp_settled            | sleep.drift_mv           | 5 mV      | 0.0001  | 0.028 (ss_cold)         | met           |
-| model_agreement          | model.read1_error_mv     | 30 mV     |         |                         | not built     |
-| read_one_margin_512      | model.read1_margin_512_mv | 100 mV (stretch) |  |                         | not built     |
-| sequencer_bench, sequencer_reset | sequencer_sim    | 0         |         |                         | not built     |
-| sequencer_routed, sequencer_slack_slow, sequencer_slack_fast | sequencer_flow | 0 | |              | not built     |
+![Bitcell tile](doc/bitcell_tile.png)
 
-Limits are maxima for errors, time, current, energy and drift, and minima for
-margins. In the same run the macro bench woke from deep sleep at 25 MHz with
-no bit wrong at every corner (62.6 ns to the first correct read at ss_cold),
-the highest Q pin while isolated was 20 mV (sf_cold), and VVSS settled at
-329 mV in sleep at tt while VDDP fell to 5 mV.
+The picture is made by `make layout-png` from the drawn tile.
 
-## 4. Tools and commands
+The tile passes the kit's KLayout and Magic rule decks and LVS, and its
+extracted netlist writes and reads checkerboard and inverse with no bit wrong
+at all five corners (`signoff run signoff/tile.toml`). Every bench of the
+macro simulates the extracted bitcell, and the column bench takes its bitline
+and wordline wire loads from the extracted tile while it runs. The table
+below gives the metal capacitance of one cell of an interior column, from
+`signoff extract signoff/tile.toml bitcell_tile` run here on 2026-12-24 (the
+column's total over the tile's 8 rows, divided by 8).
+
+| RBL to                                   | fF per cell |
+|------------------------------------------|-------------|
+| VSS, VDD and VVSS together               | 0.279       |
+| its own WBL                              | 0.216       |
+| its own WBLB                             | 0.182       |
+| neighbouring RBL across the WBL side     | 0.014       |
+| neighbouring RBL across the WBLB side    | 0.004       |
+| the wordlines RWL, RWLB and WWL together | 0.237       |
+| all nets                                 | 1.059       |
+
+## 4. Results
+
+The table below gives the specification's rows with their figures, from
+`signoff run signoff/becwell.toml` run by `.ci/run` in a clean clone of commit
+8b790e4 on 2026-12-24, which ended SIGNOFF OPEN with every open item in the
+pending list. Every figure comes from transistor benches in which bitcell10t
+is the netlist extracted from its layout and the column bench's bitline and
+wordline wire loads come from the extracted tile, while the other blocks are
+simulated from their schematics with estimated wire loads. Limits are maxima
+for errors, time, current, energy and drift, and minima for margins.
+
+| Row                      | Figure                     | Limit    | Worst of the row              | Status    |
+|--------------------------|----------------------------|----------|-------------------------------|-----------|
+| function_typical         | macro.errors               | 0 bits   | 0 (tt)                        | met       |
+| function                 | macro.errors               | 0 bits   | 0 (all five corners)          | met       |
+| read_access              | column.t_access_ns         | 10 ns    | 2.83 (ss_cold; 1.62 at tt)    | met       |
+| read_one_margin          | column.read1_margin_mv     | 300 mV   | 616 (ff_hot, 1.62 V)          | met       |
+| read_one_margin_mismatch | column.read1_margin_mv     | 300 mV   | 593 (ff_hot, 1.62 V, sample 1) | met      |
+| retention_hnm            | hold.hnm_mv                | 120 mV   | 395 (sf_cold, sample 19)      | met       |
+| sleep_current            | sleep.i_sleep_na           | 150 nA   | 0.319 (tt)                    | met       |
+| wake_time                | macro.t_wake_ns            | 200 ns   | 153.6 (ss_cold)               | met       |
+| read_energy              | macro.read_energy_pj       | 20 pJ    | 13.9 (tt)                     | met       |
+| clamp_settled            | sleep.drift_mv             | 5 mV     | 0.112 (sf_cold)               | met       |
+| model_agreement          | model.read1_error_mv       | 30 mV    |                               | not built |
+| read_one_margin_512      | model.read1_margin_512_mv  | 100 mV (stretch) |                       | not built |
+| sequencer_bench, sequencer_reset | sequencer_sim      | 0        |                               | not built |
+| sequencer_routed, sequencer_slack_slow, sequencer_slack_fast | sequencer_flow | 0 |     | not built |
+
+In the same run the tile's configuration, `signoff run signoff/tile.toml`,
+passed DRC, LVS and its row tile_function (no bit wrong in the extracted
+8 by 8 tile at all five corners), and each planted fault was caught. The
+macro bench's second run entered sleep from the active macro and woke 20 us
+later with no bit wrong at every corner. VDDP was then 483 mV at ff_hot and
+621 mV at fs_hot, about half collapsed, but still 1.62 V to 1.72 V at the
+other corners. The deep sleep in which VDDP falls under 50 mV, about 1.7 s at
+ss_cold, is not simulated and stays on the pending list. With VDD fed through
+5 Ohm and 2 nH with 100 pF of decoupling, the wake drew at most 4.6 mA and
+drooped VDD by 24 mV (ff_hot), and the rails settled within 24.6 ns of HDR_EN
+(ss_cold). While isolated, Q stayed under 16.3 mV and the wordlines under
+0.1 mV.
+
+## 5. Sleep current
+
+The sleep bench meters the supply by part, with gmin low enough that a
+ten-fold cut moves the total by under 1%. The table below gives the parts at
+tt, 1.8 V, 27 C, from the same run (schematic, one cell extracted).
+
+| Part                                   | nA     |
+|----------------------------------------|--------|
+| array, 2048 cells without the MR4 path | 0.165  |
+| MR4 path of the read ports             | 0.028  |
+| isolation NORs                         | 0.001  |
+| sequencer                              | 0.122  |
+| power switch                           | 0.003  |
+| host pins held high                    | 0.000  |
+| total                                  | 0.319  |
+
+VVSS sat at 283 mV and VDDP at 3 mV. Over temperature at 1.8 V the total
+rises to 3.2 nA at tt, 1.4 nA at ss and 12.7 nA at ff at 70 C
+(`make sleep-curve`, table `doc/sleep_curve.csv`).
+
+## 6. Tools and commands
 
 The project needs `signoff`, the sign-off tool, installed on the path. Only a
 run of `signoff run` that ends in SIGNOFF PASS signs the macro off. A run that
 ends in SIGNOFF OPEN lists open items, each with its reason in
 `signoff/pending`, which the run prints. ngspice 45, Yosys with `read_slang`,
-Python 3 and the sky130A kit under `$PDK_ROOT` are also used. Missing
+Python 3, the klayout Python module of `$PYTHON_EXE` (for drawing), and the
+sky130A kit under `$PDK_ROOT` are also used. signoff runs KLayout, Magic and
+Netgen for the tile's DRC, LVS and extraction. Missing
 packages that a package manager can supply (make, git, pytest) are installed by
 `scripts/setup.sh`, which both commands below run first.
 
@@ -118,16 +181,23 @@ by the main job, as CI runs them (`.ci/run` calls this command):
 
     make test
 
-## 5. Files
+Longer runs outside CI write tables under `doc/` with every run, failures
+included: `make crossings` (each bench at the crossings of the supply and
+temperature ranges), `make sleep-curve` (sleep current over temperature at
+tt, ss and ff) and `make hold-spread` (100 hold-margin samples at sf_cold).
+Their results are summarised in section 4 of `doc/design_review.rst`.
+
+## 7. Files
 
 The files are laid out as below.
 
 | Path                  | Content                                                        |
 |-----------------------|----------------------------------------------------------------|
 | `cells/`              | one hand-written SPICE subcircuit a block                      |
+| `layout/`             | klayout.db script of the bitcell and tile, and its picture     |
 | `rtl/sequencer.sv`    | sleep and wake sequencer, synthesised onto sky130_fd_sc_hd     |
 | `benches/`            | ngspice decks, the macro bench's generator and its check        |
 | `signoff/`            | sign-off configuration, the locked limits and the pending list |
-| `scripts/`            | set-up, synthesis script and the gate-level netlister          |
-| `doc/`                | design review and design failures                              |
-| `tests/`              | unit tests and their cases                                     |
+| `scripts/`            | set-up, synthesis, netlister, capacitance reader, sweeps       |
+| `doc/`                | design review, design failures, sweep tables, tile picture     |
+| `tests/`              | unit tests, their cases, and the planted faults                |
