@@ -7,7 +7,8 @@
 * ------------------------------------------------------------------------------
 * Skewed inverter on VDDP
 * ------------------------------------------------------------------------------
-* Strong pFET against a long nFET puts the trip near 0.6 VDDP, so a falling RBL is caught early.
+* Strong pFET against a long nFET puts the trip at 0.49 to 0.64 VDDP over the
+* corners, so a falling RBL is caught early.
 XSP   SN   RBL  VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 * Area keeps the trip spread small, since the read-one margin is taken without trim.
 XSN   SN   RBL  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
