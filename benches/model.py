@@ -46,6 +46,9 @@ TRIP_SLOPE = 0.5e6
 SPREAD_SLOPE = 2e6
 
 STEP = 0.1
+
+# CLK high at 25 MHz, in which a bitline read as 0 must be restored
+PRECHARGE_TIME = 20e-9
 CELLS = (128, 512, 1024)
 
 
@@ -172,21 +175,18 @@ meas tran qu integ i(VU) from=0.5n to=8n
 meas tran qp integ i(VP) from=0.5n to=8n
 meas tran qk integ i(VK) from=1.5n to=4n
 meas tran qs integ i(VS) from=3.5n to=$&tend
-meas tran vpch find v(vddp) at=3n
 meas tran qsel find v(xs.q) at=$&tend
 meas tran qnei find v(xn.q) at=200n
 let c_cell_ff = -qu / {STEP} * 1e15
 let c_periphery_ff = -qp / {STEP} * 1e15
 let q_release_fc = -qk * 1e15
 let q_share_fc = qs * 1e15
-let v_precharge_mv = vpch * 1e3
 let q_selected_mv = qsel * 1e3
 let q_neighbour_mv = qnei * 1e3
 echo "c_cell_sim_ff = $&c_cell_ff"
 echo "c_periphery_ff = $&c_periphery_ff"
 echo "q_release_fc = $&q_release_fc"
 echo "q_share_fc = $&q_share_fc"
-echo "v_precharge_mv = $&v_precharge_mv"
 echo "q_selected_mv = $&q_selected_mv"
 echo "q_neighbour_mv = $&q_neighbour_mv"
 {levels}
@@ -195,9 +195,34 @@ echo "q_neighbour_mv = $&q_neighbour_mv"
 """
 
 
-BLOCK_NAMES = ["c_cell_sim_ff", "c_periphery_ff", "q_release_fc", "q_share_fc", "v_precharge_mv",
+BLOCK_NAMES = ["c_cell_sim_ff", "c_periphery_ff", "q_release_fc", "q_share_fc",
                "q_selected_mv", "q_neighbour_mv",
                *(f"stack_{k}_{unit}" for k in range(len(STACK_LEVELS)) for unit in ("ua", "mv"))]
+
+
+def precharge_deck(c_cell):
+    """Precharge of a fully discharged RBL of each length in one CLK-high phase."""
+    columns = "\n".join(f"XP{cells} rbl{cells} pch_b vddp rbl_precharge\n"
+                        f"XS{cells} rbl{cells} vddp 0 q{cells} vddp vdd 0 sense_skewed\n"
+                        f"C{cells}  rbl{cells} 0 {cells * c_cell:.6g}" for cells in CELLS)
+    initial = " ".join(f"v(rbl{cells})=0" for cells in CELLS)
+    end = 1e-9 + PRECHARGE_TIME
+    measures = "\n".join(f"meas tran level{cells} find v(rbl{cells}) at={end:.4g}\n"
+                         f"let level_mv = level{cells} * 1e3\n"
+                         f'echo "precharge_{cells}_mv = $&level_mv"' for cells in CELLS)
+    return f"""Becwell model: precharge after a read of 0
+{awake_supply()}
+VPCH  pch_b 0 PWL(0 {{vdd}} 1n {{vdd}} 1.1n 0 {end:.4g} 0 {end + 0.1e-9:.4g} {{vdd}})
+{columns}
+.ic {initial}
+
+.control
+set num_threads=1
+tran 0.05n {end + 1e-9:.4g}
+{measures}
+.endc
+.end
+"""
 
 
 def trip_deck(title, count, vdd):
@@ -384,6 +409,9 @@ def parameters(folder, includes, netlist, vdd):
     if device <= 0:
         raise BenchError(f"the cell's RBL took {block['c_cell_sim_ff']:g} fF, under its own wire")
 
+    names = [f"precharge_{cells}_mv" for cells in CELLS]
+    levels = measured(folder, "model_precharge", precharge_deck(device + tile_wire), includes, names)
+
     trip = measured(folder, "model_trip", trip_deck("sense trip", 1, vdd), includes, ["trip_0_mv"])["trip_0_mv"] * 1e-3
     names = [f"trip_{k}_mv" for k in range(TRIP_SAMPLES)]
     trips = measured(folder, "model_trip_spread", trip_deck("spread of the sense trip", TRIP_SAMPLES, vdd),
@@ -399,7 +427,7 @@ def parameters(folder, includes, netlist, vdd):
                           f"the hold margin of a stored {value}") for value in (0, 1)}
 
     p = read_margin.Parameters(
-        v_precharge=block["v_precharge_mv"] * 1e-3,
+        precharge={cells: levels[f"precharge_{cells}_mv"] * 1e-3 for cells in CELLS},
         q_release=block["q_release_fc"] * 1e-15,
         q_share=block["q_share_fc"] * 1e-15,
         c_cell=device + tile_wire,
@@ -454,7 +482,7 @@ def figures(p, extra, column_mv):
         "worst_background": stored,
         "worst_neighbours": neighbours,
         "rbl1_mv": read_margin.rbl_level(p, cells, worst_pattern) * 1e3,
-        "v_precharge_mv": p.v_precharge * 1e3,
+        "v_precharge_mv": read_margin.precharge_level(p, cells) * 1e3,
         "release_mv": p.q_release / c_rbl * 1e3,
         "share_mv": p.q_share / c_rbl * 1e3,
         "leakage_sag_mv": read_margin.leakage_sag(p, cells, stored, read_margin.READ_TIME) * 1e3,
@@ -468,7 +496,7 @@ def figures(p, extra, column_mv):
         "c_cell_ff": p.c_cell * 1e15,
         "c_couple_ff": p.c_couple * 1e15,
         "c_periphery_ff": p.c_periphery * 1e15,
-        "read_current_ua": read_margin.read_current(p, p.v_precharge) * 1e6,
+        "read_current_ua": read_margin.read_current(p, read_margin.precharge_level(p, cells)) * 1e6,
         "trip_mv": p.trip * 1e3,
         "trip_sigma_mv": p.trip_sigma * 1e3,
         "sense_error_log10": read_margin.sense_error_log10(

@@ -21,7 +21,7 @@ class ModelError(ValueError):
 
 @dataclass
 class Parameters:
-    v_precharge: float      # RBL level when the precharge device turns off
+    precharge: dict         # {cells: RBL level when the precharge device turns off}
     q_release: float        # charge the precharge device pushes into RBL as it turns off
     q_share: float          # charge the selected cell reading 1 draws from RBL by READ_TIME
     c_cell: float           # RBL capacitance a cell, wire, devices and both neighbours
@@ -36,7 +36,7 @@ class Parameters:
     hold_sigma: dict
 
     def check(self):
-        for name in ("v_precharge", "c_cell", "c_periphery", "trip", "trip_sigma"):
+        for name in ("c_cell", "c_periphery", "trip", "trip_sigma"):
             if not getattr(self, name) > 0:
                 raise ModelError(f"{name} = {getattr(self, name)} is not positive")
         if not 0 <= self.c_couple < self.c_cell:
@@ -44,6 +44,8 @@ class Parameters:
         for name in ("leakage", "leakage_sigma", "hold_mean", "hold_sigma"):
             if set(getattr(self, name)) != {0, 1}:
                 raise ModelError(f"{name} does not hold both stored values")
+        if not self.precharge or not all(level > 0 for level in self.precharge.values()):
+            raise ModelError("the precharge levels are missing or not positive")
         if len(self.stack) < 2 or any(current < 0 for _, current in self.stack):
             raise ModelError("the read current table needs two or more points, none negative")
 
@@ -53,6 +55,12 @@ class Parameters:
 # ------------------------------------------------------------------------------
 def capacitance(p, cells):
     return cells * p.c_cell + p.c_periphery
+
+
+def precharge_level(p, cells):
+    if cells not in p.precharge:
+        raise ModelError(f"no precharge level for {cells} cells")
+    return p.precharge[cells]
 
 
 def leakage_sag(p, cells, stored, time):
@@ -74,11 +82,12 @@ def neighbour_swing(p, cells, stored, time, steps=4000):
     """Fall of a neighbouring RBL reading 0 by time, from C dV/dt = -I(V) - leakage."""
     c_rbl = capacitance(p, cells)
     leak = (cells - 1) * p.leakage[stored]
-    level, dt = p.v_precharge, time / steps
+    start = precharge_level(p, cells)
+    level, dt = start, time / steps
     for _ in range(steps):
         half = level - dt * (read_current(p, level) + leak) / (2 * c_rbl)
         level = max(level - dt * (read_current(p, half) + leak) / c_rbl, 0.0)
-    return p.v_precharge - level
+    return start - level
 
 
 def coupling(p, cells, swing):
@@ -90,7 +99,7 @@ def rbl_level(p, cells, pattern, time=READ_TIME):
     stored, neighbours = pattern
     c_rbl = capacitance(p, cells)
     swing = neighbour_swing(p, cells, stored, time) if neighbours == 0 else leakage_sag(p, cells, stored, time)
-    return (p.v_precharge + p.q_release / c_rbl - p.q_share / c_rbl
+    return (precharge_level(p, cells) + p.q_release / c_rbl - p.q_share / c_rbl
             - leakage_sag(p, cells, stored, time) - coupling(p, cells, swing))
 
 

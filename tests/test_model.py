@@ -27,7 +27,7 @@ TEN_NS = 10e-9
 def hand_worked(**changes):
     """C_RBL of 200 fF at 128 cells, a 100 uA read current, both neighbours fully discharged by 10 ns."""
     values = dict(
-        v_precharge=1.8,
+        precharge={128: 1.8, 512: 1.8, 1024: 1.8},
         q_release=1 * FEMTO,
         q_share=2 * FEMTO,
         c_cell=1.5 * FEMTO,
@@ -181,3 +181,8 @@ def test_spread_needs_two_samples():
     assert bench.spread([1.0, 3.0], "x") == (2.0, pytest.approx(math.sqrt(2)))
     with pytest.raises(bench.BenchError, match="fewer than two"):
         bench.spread([1.0], "x")
+
+
+def test_unknown_length_fails():
+    with pytest.raises(read_margin.ModelError, match="no precharge level for 256 cells"):
+        read_margin.worst_margin(hand_worked(), 256)
