@@ -28,9 +28,11 @@ spec.loader.exec_module(column)
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 CELL = "bitcell10t"
 
-# Leakage is taken at two gmin values a decade apart and must agree to 1%.
+# Leakage is taken at two gmin values a decade apart and must agree to 1%,
+# or to 10 fA a cell, which sags 1024 cells by under 0.1 uV in the read time.
 GMIN = (1e-16, 1e-17)
 GMIN_AGREEMENT = 0.01
+GMIN_FLOOR = 10e-15
 
 # Mismatch instances in one deck each, all drawn from the header's seed
 LEAKAGE_SAMPLES = 8
@@ -366,14 +368,17 @@ def leakage(folder, includes, vdd):
                           includes, leakage_names(1))
         check_states(values, vdd, 1)
         found.append(values)
-    leak = {}
-    for value in (0, 1):
-        first, second = (values[f"leakage_{value}_0_pa"] * 1e-12 for values in found)
-        if abs(first - second) > GMIN_AGREEMENT * abs(second):
-            raise BenchError(f"leakage of a stored {value} moved from {first:g} A to {second:g} A "
-                             f"when gmin went from {GMIN[0]:g} to {GMIN[1]:g}")
-        leak[value] = second
+    leak = {value: settled(*(values[f"leakage_{value}_0_pa"] * 1e-12 for values in found), f"a stored {value}")
+            for value in (0, 1)}
     return leak, found[-1]["vddp_mv"] * 1e-3
+
+
+def settled(first, second, what):
+    """The leakage at the lower gmin, once the higher one has been shown not to count."""
+    if abs(first - second) > max(GMIN_AGREEMENT * abs(second), GMIN_FLOOR):
+        raise BenchError(f"leakage of {what} moved from {first:g} A to {second:g} A "
+                         f"when gmin went from {GMIN[0]:g} to {GMIN[1]:g}")
+    return second
 
 
 def check_states(values, vdd, per_value):

@@ -186,3 +186,12 @@ def test_spread_needs_two_samples():
 def test_unknown_length_fails():
     with pytest.raises(read_margin.ModelError, match="no precharge level for 256 cells"):
         read_margin.worst_margin(hand_worked(), 256)
+
+
+def test_leakage_must_not_move_with_gmin():
+    assert bench.settled(94.5e-15, 94.4e-15, "x") == 94.4e-15
+    assert bench.settled(1.04e-15, 0.88e-15, "x") == 0.88e-15
+    with pytest.raises(bench.BenchError, match="moved from"):
+        bench.settled(96.1e-12, 94.6e-12, "x")
+    with pytest.raises(bench.BenchError, match="moved from"):
+        bench.settled(94.6e-12, 96.1e-12, "x")
