@@ -47,6 +47,7 @@ STACK_LEVELS = (0.99, 0.95, 0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3, 0.2, 0.15, 0.1, 0
 TRIP_SLOPE = 0.5e6
 SPREAD_SLOPE = 2e6
 
+# Capacitance step on RBL, in V
 STEP = 0.1
 
 # CLK high at 25 MHz, in which a bitline read as 0 must be restored
