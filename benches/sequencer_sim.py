@@ -25,6 +25,11 @@ BENCHES = (
 COMPILE = ["iverilog", "-g2012", "-Wall", "-Wno-timescale"]
 RUN = ["vvp", "-n"]
 
+# Icarus drops the unique qualifier of a case and says so. Every case of the
+# sequencer has a default, so the message is accepted and any other line of
+# the compile log fails the bench.
+ACCEPTED = (r".*: vvp\.tgt sorry: Case unique/unique0 qualities are ignored\.",)
+
 # The bench runs in about two seconds. The limit only stops a bench that never
 # reaches $finish.
 RUN_SECONDS = 300
@@ -47,6 +52,14 @@ def count(log, name):
     if not re.fullmatch(r"\d+", lines[0]):
         raise BenchError(f"{name} = '{lines[0]}' is not a count")
     return int(lines[0])
+
+
+def compile_problem(log):
+    """The first line of a compile log that is not accepted, or None."""
+    for line in log.splitlines():
+        if line.strip() and not any(re.fullmatch(pattern, line.strip()) for pattern in ACCEPTED):
+            return line.strip()
+    return None
 
 
 def figure(log, name):
@@ -76,6 +89,9 @@ def simulate(folder, top, sources):
                               cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise BenchError(f"iverilog exited with {done.returncode}; see {compile_log}")
+    with open(compile_log, errors="replace") as log:
+        if problem := compile_problem(log.read()):
+            raise BenchError(f"iverilog said '{problem}'")
 
     run_log = os.path.join(folder, f"{top}.log")
     try:

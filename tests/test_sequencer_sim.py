@@ -56,6 +56,18 @@ def test_bad_run_fails(case, message):
         sequencer_sim.figure(log(case), "failures")
 
 
+def test_compile_log_of_the_sequencer_is_accepted():
+    assert sequencer_sim.compile_problem(log("compile_clean.log")) is None
+
+
+@pytest.mark.parametrize("case, line", [
+    ("compile_warning.log", "rtl/sequencer.sv:88: warning: implicit definition of wire 'power_onn'."),
+    ("compile_sorry.log",   "rtl/sequencer.sv:61: sorry: constant selects"),
+])
+def test_other_compile_messages_fail(case, line):
+    assert sequencer_sim.compile_problem(log(case)).startswith(line)
+
+
 def test_empty_log_fails():
     with pytest.raises(sequencer_sim.BenchError):
         sequencer_sim.figure("", "failures")
