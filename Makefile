@@ -2,16 +2,18 @@
 # Makefile          Becwell build, tests and sign-off
 # ==============================================================================
 
-PDK_ROOT ?= /opt/pdk
-PDK      ?= sky130A
-PYTHON   ?= python3
-YOSYS    ?= yosys
+PDK_ROOT  ?= /opt/pdk
+PDK       ?= sky130A
+FLOW_HOME ?= /opt/orfs/flow
+PYTHON    ?= python3
+YOSYS     ?= yosys
+export FLOW_HOME
 
 SC_HD    := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 LIBERTY  := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl decoder bench-parts test unit signoff clean sleep-curve crossings hold-spread
+.PHONY: all setup rtl decoder bench-parts test unit signoff clean sleep-curve crossings hold-spread margin-curve datasheet
 
 all: rtl layout
 
@@ -85,6 +87,15 @@ crossings: setup all
 
 hold-spread: setup all
 	$(PYTHON) scripts/sweeps.py hold-spread doc/hold_spread.csv
+
+margin-curve: setup all
+	$(PYTHON) scripts/sweeps.py margin-curve doc/margin_curve.csv
+
+# The curves come from the recorded tables above and one macro run at tt.
+datasheet: setup all layout-png
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	signoff sim signoff/becwell.toml macro --corner tt -j 1 --out build/datasheet/macro
+	$(PYTHON) scripts/datasheet_plots.py --macro build/datasheet/macro/spec/macro/tt
 
 clean:
 	rm -rf build

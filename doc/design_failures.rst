@@ -68,15 +68,35 @@ the last tenth of the 20 ms run (5.9 mV at sf_cold), which fails the settling
 row. The sleep run now lasts 200 ms with time steps of up to 200 us, and the
 drift is 0.013 mV at ss_cold and 0.11 mV at sf_cold.
 
-7. Sleep from an active macro too long to simulate
-==================================================
+7. Deep sleep run that never ended
+==================================
 
 A sleep entered from the active macro must last until VDDP has fallen under
 50 mV, and scratch runs found VDDP decaying with a time constant near 0.5 s at
-ss_cold (1.36 V at 20 ms, 0.42 V at 0.5 s), because only the leakage of the
-off periphery discharges it. In the macro bench the time step stayed near
-20 ns while asleep, even with VDDP collapsed, so a sleep of 4 s overran the
-bench's 40 minutes at tt and ss_cold. The cause of the short steps was not
-found. The bench now wakes 20 us after entry, and the deep sleep stays open
-on the pending list. A discharge nFET on VDDP gated by the header gate
-collapsed VDDP in 1.5 us in a scratch run at tt and is the likely fix.
+ss_cold, because only the leakage of the off periphery discharges it. A first
+macro bench with a sleep of 4 s overran its 40 minutes at tt and ss_cold, and
+the short time steps seen in it were taken for the cause. The cause was the
+stop time. The bench generator wrote it as ``4.00003e+09n``, and ngspice reads
+a number with an exponent without its scale, so the run was set to last
+4e9 s. The generator now writes the stop time as a plain decimal, a test
+refuses an exponent in it, and the time step grows to its 10 ms limit while
+asleep, so the 4 s sleep adds a few hundred time points.
+
+8. Sequencer flip-flops flipped in a long sleep
+===============================================
+
+With the stop time mended, the macro bench's second run slept 4 s from the
+active macro. At ss_cold VDDP fell under 50 mV 1.76 s after entry, VVSS
+settled at 293 mV, and both rows read back with no bit wrong. At tt the first
+access after the wake was lost and 9 bits were wrong. The waveforms showed
+the reset synchroniser's second flip-flop falling to 0 at 5.6 ms, with RST_N
+high and CLK stopped low, in a single 3 ns step that followed a collapse of
+the time step from 1.6 ms, and the first flip-flop falling at 6.5 ms in the
+same way. The sequencer therefore sat in reset at the wake and took its wake
+step one edge late. A static flip-flop with no input moving cannot change
+state, so the flip is taken to come from the simulator. These scratch runs at
+tt all flipped a sequencer flip-flop near the same moment: gmin of 1e-15 and
+1e-16 S, a time-step limit of 1 ms, 100 and 500 Newton iterations a step, and
+backward Euler (maxorder 1). Backward Euler woke with no bit wrong at ff_hot
+and fs_hot, but at sf_cold VDDP was still 86 mV after 4 s. The committed bench
+wakes 20 us after entry, and the deep sleep stays on the pending list.

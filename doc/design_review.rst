@@ -175,15 +175,14 @@ the last column says.
        VDDP and VVSS at that wake. At ff_hot VDDP is then about half
        collapsed, at tt and ss_cold still near the supply. The deep sleep
        asked for, with VDDP under 50 mV and VVSS within 10 mV of its level,
-       is not simulated. Scratch runs found VDDP decaying with a time
-       constant near 0.5 s at ss_cold (166 mV 1 s after entry) while VVSS
-       settled in about 60 ms, and the bench's time step stayed near 20 ns
-       while asleep, so a sleep of seconds did not finish within the bench's
-       40 minutes. A discharge nFET on VDDP, gated by the header gate,
-       collapsed VDDP to 52 mV 1.5 us after entry in a scratch run at tt. It
-       changes the architecture and was not run at the corners, so it is not
-       adopted. The check of the deep wake's state is built and tested, and
-       the deep sleep stays on the pending list.
+       is not in the bench. A sleep of 4 s first overran the bench's 40
+       minutes, because the stop time was written with an exponent that
+       ngspice read without its scale (design failures, section 7). Mended,
+       the 4 s sleep woke with no bit wrong at ss_cold (VDDP under 50 mV
+       1.76 s after entry), but at tt ngspice flipped the sequencer's
+       flip-flops while CLK was stopped, under every integration setting
+       tried (design failures, section 8). The check of the deep wake's state
+       is built and tested, and the deep sleep stays on the pending list.
      - Macro bench, second run, counted in macro.errors at every corner. No
        scratch copy with the retention mechanism removed was run.
    * - R2

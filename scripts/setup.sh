@@ -23,8 +23,9 @@ python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
 # ------------------------------------------------------------------------------
 # Tools that cannot be installed from here
 # ------------------------------------------------------------------------------
-for tool in ngspice yosys signoff; do
+for tool in ngspice yosys iverilog vvp openroad signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not installed; the macro cannot be signed off without it"; exit 1; }
 done
 [ -f "$PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice" ] || { echo "setup: no $PDK kit under $PDK_ROOT"; exit 1; }
+[ -f "${FLOW_HOME:-}/Makefile" ] || { echo "setup: FLOW_HOME does not hold the OpenROAD flow"; exit 1; }
 echo "setup: tools present"

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# sweeps.py          Sleep-current curve and corner crossings, as tables
+# sweeps.py          Sweeps outside the locked corners, as tables
 # ==============================================================================
 """Runs benches through `signoff sim` at conditions outside the locked corners
 and writes one table of their figures, failed runs included.
@@ -8,6 +8,7 @@ and writes one table of their figures, failed runs included.
     python3 scripts/sweeps.py sleep-curve doc/sleep_curve.csv
     python3 scripts/sweeps.py crossings doc/crossings.csv
     python3 scripts/sweeps.py hold-spread doc/hold_spread.csv
+    python3 scripts/sweeps.py margin-curve doc/margin_curve.csv
 """
 
 import argparse
@@ -86,12 +87,26 @@ def crossings():
     return points
 
 
+MARGIN_FIGURES = ("read1_margin_mv", "column_read1_margin_mv", "read1_error_mv", "read1_margin_512_mv",
+                  "read1_margin_1024_mv", "trip_mv", "trip_sigma_mv", "sense_error_log10",
+                  "retention_failure_log10")
+
+
+def margin_curve():
+    """The model bench, with its transistor column, over supply and temperature at three process corners."""
+    return [Point(f"{process} {temp} C {vdd} V", "model", corner, {"temp": temp, "vdd": vdd}, MARGIN_FIGURES)
+            for process, corner in (("tt", "tt"), ("ss", "ss_cold"), ("ff", "ff_hot"))
+            for temp in (0, 27, 70)
+            for vdd in (1.62, 1.8, 1.98)]
+
+
 def hold_spread():
     """The hold bench with 100 mismatch samples at sf_cold, for the mean and sigma."""
     return [Point("sf_cold", "hold", "sf_cold", {}, ("hnm_mv",), samples=100)]
 
 
-SWEEPS = {"sleep-curve": sleep_curve, "crossings": crossings, "hold-spread": hold_spread}
+SWEEPS = {"sleep-curve": sleep_curve, "crossings": crossings, "hold-spread": hold_spread,
+          "margin-curve": margin_curve}
 
 
 # ------------------------------------------------------------------------------

@@ -41,8 +41,19 @@ def test_expected_words_cover_every_scenario_and_kind():
 def test_sleeps_entered_from_an_active_macro():
     rows = {row["label"]: row for row in expected_rows() if row["kind"] == "retention"}
     assert set(rows) == {"early"}
-    lengths = {label: float(row["time_ns"]) - float(row["access_ns"]) for label, row in rows.items()}
+    # Entry edge 2 to the edge on which CLK restarts, 1 ns before SLEEP falls
+    lengths = {label: float(row["time_ns"]) - float(row["access_ns"]) + 1.0 for label, row in rows.items()}
     assert lengths["early"] == pytest.approx(macro_parts.EARLY_SLEEP_NS)
+
+
+def test_stop_times_are_written_without_an_exponent():
+    # ngspice drops the scale of 4.00003e+09n and would run for 4e9 s.
+    with open(os.path.join(ROOT, "benches", "macro_stimulus.inc")) as source:
+        stops = [line.split("=")[1].strip() for line in source if line.startswith(".csparam stop_")]
+    assert len(stops) == len(macro_parts.SCENARIOS)
+    for stop in stops:
+        assert stop.endswith("n") and "e" not in stop.lower()
+    assert float(stops[-1][:-1]) > macro_parts.EARLY_SLEEP_NS
 
 
 def test_every_word_written_before_a_sleep_is_read_after_it():

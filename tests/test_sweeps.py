@@ -66,6 +66,15 @@ def test_crossings_reach_both_ends_of_each_range():
     assert [point.label for point in points if point.bench == "macro"] == ["ff 0 C 1.98 V"]
 
 
+def test_margin_curve_covers_supply_and_temperature_at_three_processes():
+    points = sweeps.margin_curve()
+    assert {point.bench for point in points} == {"model"}
+    assert {point.corner for point in points} == {"tt", "ss_cold", "ff_hot"}
+    assert {point.at["temp"] for point in points} == {0, 27, 70}
+    assert {point.at["vdd"] for point in points} == {1.62, 1.8, 1.98}
+    assert len({point.label for point in points}) == len(points) == 27
+
+
 def test_rerun_of_one_bench_keeps_the_other_rows(tmp_path):
     table = tmp_path / "table.csv"
     first = sweeps.Point("ss 70 C 1.62 V", "hold", "ss_cold", {"temp": 70, "vdd": 1.62}, ("hnm_mv",))
