@@ -96,7 +96,9 @@ same way. The sequencer therefore sat in reset at the wake and took its wake
 step one edge late. A static flip-flop with no input moving cannot change
 state, so the flip is taken to come from the simulator. These scratch runs at
 tt all flipped a sequencer flip-flop near the same moment: gmin of 1e-15 and
-1e-16 S, a time-step limit of 1 ms, 100 and 500 Newton iterations a step, and
-backward Euler (maxorder 1). Backward Euler woke with no bit wrong at ff_hot
-and fs_hot, but at sf_cold VDDP was still 86 mV after 4 s. The committed bench
+1e-16 S, a time-step limit of 1 ms, 100 and 500 Newton iterations a step,
+backward Euler (maxorder 1) and the trapezoidal rule. Backward Euler woke with
+no bit wrong at ff_hot and fs_hot, but at sf_cold VDDP was still 86 mV after
+4 s. The trapezoidal rule also flipped the sequencer at sf_cold, where ISO
+fell while asleep and 40 bits were wrong. The committed bench
 wakes 20 us after entry, and the deep sleep stays on the pending list.

@@ -166,8 +166,9 @@ The project needs `signoff`, the sign-off tool, installed on the path. Only a
 run of `signoff run` that ends in SIGNOFF PASS signs the macro off. A run that
 ends in SIGNOFF OPEN lists open items, each with its reason in
 `signoff/pending`, which the run prints. ngspice 45, Yosys with `read_slang`,
-Python 3, the klayout Python module of `$PYTHON_EXE` (for drawing), and the
-sky130A kit under `$PDK_ROOT` are also used. signoff runs KLayout, Magic and
+Python 3, the klayout Python module of `$PYTHON_EXE` (for drawing), Icarus
+Verilog 13, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME` (platform
+sky130hd), and the sky130A kit under `$PDK_ROOT` are also used. signoff runs KLayout, Magic and
 Netgen for the tile's DRC, LVS and extraction. Missing
 packages that a package manager can supply (make, git, pytest) are installed by
 `scripts/setup.sh`, which both commands below run first.
@@ -184,8 +185,12 @@ by the main job, as CI runs them (`.ci/run` calls this command):
 Longer runs outside CI write tables under `doc/` with every run, failures
 included: `make crossings` (each bench at the crossings of the supply and
 temperature ranges), `make sleep-curve` (sleep current over temperature at
-tt, ss and ff) and `make hold-spread` (100 hold-margin samples at sf_cold).
-Their results are summarised in section 4 of `doc/design_review.rst`.
+tt, ss and ff), `make hold-spread` (100 hold-margin samples at sf_cold) and
+`make margin-curve` (model and transistor column over supply and temperature
+at tt, ss and ff). Their results are summarised in section 4 of
+`doc/design_review.rst`. `make datasheet` draws the datasheet's curves from
+those tables and from one macro run at tt; it installs matplotlib if it is
+missing.
 
 ## 7. Files
 
@@ -198,6 +203,8 @@ The files are laid out as below.
 | `rtl/sequencer.sv`    | sleep and wake sequencer, synthesised onto sky130_fd_sc_hd     |
 | `benches/`            | ngspice decks, the macro bench's generator and its check        |
 | `signoff/`            | sign-off configuration, the locked limits and the pending list |
-| `scripts/`            | set-up, synthesis, netlister, capacitance reader, sweeps       |
-| `doc/`                | design review, design failures, sweep tables, tile picture     |
+| `model/`              | Python model of read-one margin, sense error and retention     |
+| `flow/sequencer/`     | stock OpenROAD flow settings and constraints of the sequencer  |
+| `scripts/`            | set-up, synthesis, netlister, capacitance reader, sweeps, plots |
+| `doc/`                | datasheet, design review, design failures, sweep tables, plots |
 | `tests/`              | unit tests, their cases, and the planted faults                |
