@@ -322,3 +322,18 @@ every run, failures included, and names the date of the run.
      - ``doc/hold_spread.csv``
      - The hold bench with 100 mismatch samples at sf_cold: mean 422.4 mV,
        sigma 21.7 mV, least 363.9 mV, against the specification's 120 mV.
+   * - ``make margin-curve``
+     - ``doc/margin_curve.csv``
+     - The model bench, with its transistor column, at tt, ss and ff, at
+       0, 27 and 70 C and 1.62, 1.8 and 1.98 V (27 runs, run on
+       2026-12-24). Every run met. Model and column differed by at most
+       3.05 mV (ff 70 C 1.98 V). The least read-one margin was 616.6 mV from
+       the model and 615.8 mV from the column (ff 70 C 1.62 V). With 512
+       cells per bitline the model's least margin was 612.5 mV, and with
+       1024 cells 356.2 mV (ss 70 C 1.62 V), where the 20 ns precharge
+       phase no longer restores a fully discharged bitline.
+   * - ``make datasheet``
+     - ``doc/*.png``
+     - Draws the datasheet's curves from the tables above and from one
+       macro run at tt. The committed wake curve comes from a macro run at
+       tt on 2026-12-24 of the same main sequence.

@@ -1,0 +1,462 @@
+..
+   ==============================================================================
+   datasheet.rst          Becwell 2 kb sleep-retention SRAM macro
+   ==============================================================================
+
+=====================================================
+Becwell: 2 kb sleep-retention SRAM macro on SKY130
+=====================================================
+
+1. Description
+==============
+
+Becwell stores 128 words of 16 bits in a 128 by 16 array of 10T cells, one
+word a row, on the SKY130 process with its 1.8 V devices. It is built for an
+ECG patch that sleeps for most of its life. In sleep every bit is kept at a
+fraction of a nanoampere at 27 C, and a correct read is ready within 200 ns of
+waking.
+
+Each cell is a 6T latch with a four-nMOS read port (MR1 to MR4). In an
+unselected row MR4 holds the port's internal node near VDD whatever the cell
+stores, so the leakage into the read bitline (RBL) does not depend on data and
+the bitline needs no keeper. A read precharges RBL while CLK is high and drives
+the wordline while CLK is low, and a skewed inverter senses RBL into a latch
+that closes on the next rising edge. A write drives all 16 columns of the row
+through cross-coupled write drivers, so no cell is ever half selected.
+
+The array's sources sit on a virtual ground VVSS and the periphery on a
+switched supply VDDP. In sleep the pFET header lets VDDP collapse and the nMOS
+footer opens, so that a diode-connected nMOS clamps VVSS a few hundred
+millivolts above VSS. A sequencer on the always-on VDD orders entry and wake,
+clamps every wordline low and isolates every Q output low while VDDP is off.
+
+2. Pins
+=======
+
+The host drives every input from its own logic on VDD, just after a rising
+edge of CLK. The pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 78
+
+   * - Pin
+     - Dir
+     - Function
+   * - CLK
+     - in
+     - Clock, 10 to 25 MHz with 50% duty while awake. It may stop low from the
+       second rising edge after SLEEP is sampled high, and must run again
+       before SLEEP falls.
+   * - RST_N
+     - in
+     - Asynchronous reset, low. The macro starts asleep, and steps resume on
+       the third rising edge after RST_N rises.
+   * - SLEEP
+     - in
+     - Sleep request, high, sampled on the rising edge. Its fall turns the
+       power switches on at once.
+   * - READY
+     - out
+     - High while the macro is awake.
+   * - CEN, WEN
+     - in
+     - Chip enable and write enable, low.
+   * - A[6:0]
+     - in
+     - Row address.
+   * - D[15:0]
+     - in
+     - Write data.
+   * - Q[15:0]
+     - out
+     - Read data, valid before the next rising edge, low in sleep.
+   * - VDD, VSS
+     - power
+     - 1.62 to 1.98 V, 0 to 70 C.
+
+The Q latch opens with the sense enable, before the wordline rises, while RBL
+is still at its precharge level. Every read therefore drives Q high first, and
+a read of 0 shows a pulse on Q before Q settles low, even after a read of 0.
+The host must sample Q on the next rising edge only.
+
+3. Access timing
+================
+
+An access starts on the rising edge at which CEN is low. While CLK is high the
+read bitlines are precharged and the address is decoded. While CLK is low the
+wordline is driven and Q follows the bitline. After the next rising edge the
+address and data latches reopen only once the wordline and write enables have
+fallen at the far end of their wires. The figures below name their corner
+and come from the sign-off run named in section 5 (the CI run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Quantity
+     - Value
+     - Run and view
+   * - Wordline rise to Q, slower of a read of 1 and of 0
+     - 2.83 ns (ss_cold)
+     - column bench, CI run, transistors
+   * - Q pulse on a read of 0 after a read of 0 (tt)
+     - 1786 mV for 2.09 ns
+     - macro bench, CI run, transistors
+   * - Read energy per word, one row decode included (tt)
+     - 13.9 pJ
+     - macro bench, CI run, transistors
+
+4. Sleep and wake
+=================
+
+The sequencer moves on rising CLK edges, except that SLEEP falling turns the
+header and footer on at once through always-on gates. Its steps are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Edge after SLEEP is sampled
+     - Sleep entry
+     - Wake
+   * - before
+     -
+     - SLEEP falls: header and footer on, VDDP and VVSS recover.
+   * - 0
+     - READY low. An access started on this edge completes.
+     - CLAMP and ISO low, READY high. An access may start on this edge.
+   * - 1
+     - Accesses disabled, wordline clamps on. The host has captured the last
+       Q.
+     -
+   * - 2
+     - ISO high, header and footer off. CLK may stop.
+     -
+
+The first read after wake is ready about 1.5 periods plus 10 ns after SLEEP
+falls. The header gate is slewed so that the inrush stays a few milliamperes.
+The figure below shows a wake from the deepest sleep at 10 MHz at tt (macro
+bench, bitcell extracted, periphery schematic, run by `make datasheet`).
+
+.. image:: wake.png
+
+The wake figures of the CI run are given in the table below, each the worst
+of the five corners, with VDD fed through 5 Ohm and 2 nH and decoupled by
+100 pF. In the same runs Q stayed under 16.3 mV and the wordlines under 0.1 mV
+while isolated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Quantity
+     - Value
+     - Run and view
+   * - SLEEP falling to the first correct Q at 10 MHz
+     - 153.6 ns (ss_cold)
+     - macro bench, CI run, transistors
+   * - Peak supply current at wake
+     - 4.6 mA (ff_hot)
+     - macro bench, CI run, transistors
+   * - VDD droop at wake
+     - 24.1 mV (ff_hot)
+     - macro bench, CI run, transistors
+   * - VDDP and VVSS within 5% of VDD after HDR_EN rises
+     - 24.6 ns (ss_cold)
+     - macro bench, CI run, transistors
+
+5. Results against the specification
+====================================
+
+The table gives every row of the specification with its figure. The figures
+come from `signoff run signoff/becwell.toml` run by `.ci/run` in a clean clone
+of commit f764714 on 2026-12-24, which ended SIGNOFF PASS. The corners
+are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ff_hot (1.98 V, 70 C), sf_cold
+(1.62 V, 0 C) and fs_hot (1.62 V, 70 C). The transistor rows simulate the
+bitcell as extracted from its layout and the column's wire loads from the
+extracted tile, while the other blocks are schematics with estimated wire
+loads. Limits are maxima for errors, time, current, energy, drift and
+violations, and minima for margins and slack.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 12 26 12
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst of the row
+     - View
+   * - function_typical
+     - macro.errors
+     - 0 bits
+     - 0 (tt)
+     - transistors
+   * - function
+     - macro.errors
+     - 0 bits
+     - 0 (all five corners)
+     - transistors
+   * - read_access
+     - column.t_access_ns
+     - 10 ns
+     - 2.83 ns (ss_cold)
+     - transistors
+   * - read_one_margin
+     - column.read1_margin_mv
+     - 300 mV
+     - 616 mV (ff_hot, 1.62 V)
+     - transistors
+   * - read_one_margin_mismatch
+     - column.read1_margin_mv
+     - 300 mV
+     - 593 mV (ff_hot, 1.62 V, sample 1 of 10)
+     - transistors
+   * - retention_hnm
+     - hold.hnm_mv
+     - 120 mV
+     - 395 mV (sf_cold, sample 19 of 20)
+     - transistors
+   * - sleep_current
+     - sleep.i_sleep_na
+     - 150 nA
+     - 0.319 nA (tt)
+     - transistors
+   * - wake_time
+     - macro.t_wake_ns
+     - 200 ns
+     - 153.6 ns (ss_cold)
+     - transistors
+   * - read_energy
+     - macro.read_energy_pj
+     - 20 pJ
+     - 13.9 pJ (tt)
+     - transistors
+   * - clamp_settled
+     - sleep.drift_mv
+     - 5 mV
+     - 0.112 mV (sf_cold)
+     - transistors
+   * - model_agreement
+     - model.read1_error_mv
+     - 30 mV
+     - 3.05 mV (ff_hot, 1.98 V)
+     - model and transistors
+   * - read_one_margin_512 (stretch)
+     - model.read1_margin_512_mv
+     - 100 mV
+     - 696 mV (ff_hot, 1.98 V)
+     - model
+   * - sequencer_bench
+     - sequencer_sim.failures
+     - 0
+     - 0
+     - RTL
+   * - sequencer_reset
+     - sequencer_sim.unknown_outputs
+     - 0
+     - 0
+     - RTL
+   * - sequencer_routed
+     - sequencer_flow.violations
+     - 0
+     - 0
+     - routed flow netlist
+   * - sequencer_slack_slow
+     - sequencer_flow.slack_slow_ns
+     - 0 ns
+     - 0.627 ns (hold)
+     - routed flow netlist
+   * - sequencer_slack_fast
+     - sequencer_flow.slack_fast_ns
+     - 0 ns
+     - 0.157 ns (hold)
+     - routed flow netlist
+
+Every row is met. At 1.62 V the model gives 612 mV with 512 cells per
+bitline. The tile's configuration passed DRC, LVS and tile_function in the
+same run, and each of the four planted faults was caught.
+
+6. Sleep current
+================
+
+The sleep bench holds the whole slice asleep with CLK stopped for 200 ms and
+meters the supply by part, with gmin low enough that a ten-fold cut moves the
+total by under 1%. The parts at tt, 1.8 V, 27 C are given below (CI run,
+bitcell extracted, periphery schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Part
+     - nA
+   * - Array, 2048 cells without the MR4 path
+     - 0.165
+   * - MR4 path of the read ports
+     - 0.028
+   * - Isolation NORs
+     - 0.001
+   * - Sequencer
+     - 0.122
+   * - Power switch
+     - 0.003
+   * - Host pins held high
+     - 0.000
+   * - Total
+     - 0.319
+
+VVSS settles at 283 mV and VDDP at 3 mV. At 70 C the total is 3.2 nA at tt,
+1.4 nA at ss and 12.7 nA at ff.
+
+The current over temperature at 1.8 V is shown below for tt, ss and ff (`make
+sleep-curve`, table `doc/sleep_curve.csv`, run on 2026-12-24).
+
+.. image:: sleep_current.png
+
+7. Read-one margin and the model
+================================
+
+A bitline reading 1 must stay above the sense trip for the 10 ns after the
+wordline rises. The Python model under `model/` takes its parameters from
+block simulations at the corner and gives the margin as
+
+   V_RBL(t) = V_pch + (Q_rel - Q_share) / C_RBL - (N - 1) I_leak t / C_RBL
+   - (N c_couple / C_RBL) dV_n(t)
+
+   margin = V_RBL(10 ns) - V_trip
+
+where N is the cells per bitline, C_RBL = N c_cell + C_per, V_pch the
+precharge level, Q_rel the charge the precharge device releases as it turns
+off, Q_share the charge the selected cell draws from RBL, I_leak the leakage of
+one unselected cell for the stored value, c_couple the cell's coupling to both
+neighbouring RBLs and dV_n the fall of a neighbour reading 0. The worst of the
+stored values and neighbour data is taken. The sense error probability is the
+normal tail at margin / sqrt(sigma_trip^2 + sigma_bl^2), with the bitline
+spread sigma_bl = sqrt(N - 1) sigma_leak t / C_RBL, and the retention failure
+probability is the normal tail at the mean over the sigma of the hold margin.
+
+The `model` bench runs the transistor column at the same corner and prints the
+difference. The figures of the CI run are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Quantity at ff_hot
+     - 1.62 V
+     - 1.98 V
+   * - Read-one margin, model
+     - 616.6 mV
+     - 699.7 mV
+   * - Read-one margin, transistor column
+     - 615.8 mV
+     - 696.7 mV
+   * - Difference
+     - 0.85 mV
+     - 3.05 mV
+   * - Margin with 512 and 1024 cells, model
+     - 612.5 and 466.0 mV
+     - 695.7 and 623.9 mV
+   * - Sense trip and its mismatch sigma
+     - 986.6 and 8.33 mV
+     - 1261.0 and 5.66 mV
+   * - C_RBL, 128 cells
+     - 190.2 fF
+     - 188.8 fF
+   * - Leakage of one unselected cell, either value
+     - 0.094 pA
+     - 0.094 pA
+   * - Hold margin in sleep, mean and sigma
+     - 536 and 22 mV
+     - 644 and 26 mV
+   * - log10 of the sense error probability
+     - -1193
+     - -3316
+   * - log10 of the retention failure probability
+     - -131
+     - -132
+
+Over the 27 runs of `make margin-curve` the model and the column differ by at
+most 3.05 mV.
+
+The figure below compares model and transistor column over supply and
+temperature at tt, ss and ff (`make margin-curve`, table
+`doc/margin_curve.csv`, model and extracted bitcell).
+
+.. image:: margin_supply.png
+
+The margin against the number of cells per bitline, from the model alone, is
+shown below. The 1024-cell point is the bank of a later macro.
+
+.. image:: margin_cells.png
+
+8. Sequencer
+============
+
+The sequencer is SystemVerilog, synthesised by Yosys onto sky130_fd_sc_hd for
+the transistor benches (`make rtl`). Its Icarus bench compares all six outputs
+with a model of the step table after every CLK edge and every input change,
+through wake from reset, sleep entry, SLEEP falling after each entry edge and
+with CLK stopped, RST_N asserted at every step, and 40,000 fixed-seed random
+cycles. A reset test counts the outputs still unknown once RST_N falls with
+CLK stopped. Slack and routing come from a separate netlist, the one that the
+stock OpenROAD flow synthesises, places and routes on sky130hd, timed alone
+at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate and the routed parasitics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Quantity
+     - Value
+     - Run and view
+   * - Bench failures, about 91,000 checks
+     - 0
+     - CI run, RTL
+   * - Outputs unknown after reset
+     - 0
+     - CI run, RTL
+   * - Routing DRC and antenna violations
+     - 0
+     - CI run, routed flow netlist
+   * - Worst slack at ss_100C_1v60 (hold)
+     - 0.627 ns
+     - CI run, routed flow netlist
+   * - Worst slack at ff_n40C_1v95 (hold)
+     - 0.157 ns
+     - CI run, routed flow netlist
+
+Setup slack is above 25 ns at both corners against the 40 ns period.
+
+9. Layout
+=========
+
+The bitcell and an 8 by 8 tile of it are drawn by `layout/bitcell_tile.py`.
+The cell pitch is 3.525 um by 4.505 um, 15.88 um2, so the 2048-cell array
+core is about 0.033 mm2 before periphery. Every read bitline runs on metal2
+between its own WBL and WBLB, which the write driver holds high outside
+writes. The tile passes the kit's KLayout and Magic rule decks and LVS, and
+its extracted netlist writes and reads checkerboard and inverse at all five
+corners (`signoff run signoff/tile.toml`, same CI run).
+
+.. image:: bitcell_tile.png
+
+10. Not yet characterised
+=========================
+
+The items below are open.
+
+- The periphery is not drawn. Every figure except the bitcell's and the
+  tile's comes from schematics with estimated wire loads.
+- A sleep entered from the active macro is simulated for 20 us. The deep
+  sleep that collapses VDDP under 50 mV (1.76 s at ss_cold) woke with no bit
+  wrong in scratch runs at ss_cold, ff_hot and fs_hot, but is not in the
+  bench, because ngspice flipped the sequencer's flip-flops at tt in such
+  runs.
+- Noise is not simulated in transient. The hold margin is a static margin
+  with mismatch.
+- The sequencer's figures in section 8 come from RTL simulation and from the
+  flow's netlist. Its Yosys netlist is simulated only inside the transistor
+  benches.

@@ -103,42 +103,68 @@ column's total over the tile's 8 rows, divided by 8).
 
 The table below gives the specification's rows with their figures, from
 `signoff run signoff/becwell.toml` run by `.ci/run` in a clean clone of commit
-8b790e4 on 2026-12-24, which ended SIGNOFF OPEN with every open item in the
-pending list. Every figure comes from transistor benches in which bitcell10t
-is the netlist extracted from its layout and the column bench's bitline and
-wordline wire loads come from the extracted tile, while the other blocks are
-simulated from their schematics with estimated wire loads. Limits are maxima
-for errors, time, current, energy and drift, and minima for margins.
+f764714 on 2026-12-24, which ended SIGNOFF PASS (the run took 1456 s). The
+transistor rows simulate bitcell10t as the netlist extracted from its layout,
+with the column bench's bitline and wordline wire loads taken from the
+extracted tile, while the other blocks are simulated from their schematics
+with estimated wire loads. The model rows compare the Python model with the
+same transistor column. The sequencer's bench and reset test are Icarus runs
+of the RTL, and its slack and violations come from the netlist that the stock
+OpenROAD flow synthesises, places and routes (the transistor benches simulate
+the Yosys netlist of `make rtl` instead). Limits are maxima for errors, time,
+current, energy, drift and violations, and minima for margins and slack.
 
-| Row                      | Figure                     | Limit    | Worst of the row              | Status    |
-|--------------------------|----------------------------|----------|-------------------------------|-----------|
-| function_typical         | macro.errors               | 0 bits   | 0 (tt)                        | met       |
-| function                 | macro.errors               | 0 bits   | 0 (all five corners)          | met       |
-| read_access              | column.t_access_ns         | 10 ns    | 2.83 (ss_cold; 1.62 at tt)    | met       |
-| read_one_margin          | column.read1_margin_mv     | 300 mV   | 616 (ff_hot, 1.62 V)          | met       |
-| read_one_margin_mismatch | column.read1_margin_mv     | 300 mV   | 593 (ff_hot, 1.62 V, sample 1) | met      |
-| retention_hnm            | hold.hnm_mv                | 120 mV   | 395 (sf_cold, sample 19)      | met       |
-| sleep_current            | sleep.i_sleep_na           | 150 nA   | 0.319 (tt)                    | met       |
-| wake_time                | macro.t_wake_ns            | 200 ns   | 153.6 (ss_cold)               | met       |
-| read_energy              | macro.read_energy_pj       | 20 pJ    | 13.9 (tt)                     | met       |
-| clamp_settled            | sleep.drift_mv             | 5 mV     | 0.112 (sf_cold)               | met       |
-| model_agreement          | model.read1_error_mv       | 30 mV    |                               | not built |
-| read_one_margin_512      | model.read1_margin_512_mv  | 100 mV (stretch) |                       | not built |
-| sequencer_bench, sequencer_reset | sequencer_sim      | 0        |                               | not built |
-| sequencer_routed, sequencer_slack_slow, sequencer_slack_fast | sequencer_flow | 0 |     | not built |
+| Row                      | Figure                        | Limit    | Worst of the row                 | View      |
+|--------------------------|-------------------------------|----------|----------------------------------|-----------|
+| function_typical         | macro.errors                  | 0 bits   | 0 (tt)                           | transistors |
+| function                 | macro.errors                  | 0 bits   | 0 (all five corners)             | transistors |
+| read_access              | column.t_access_ns            | 10 ns    | 2.83 (ss_cold; 1.02 at ff_hot)   | transistors |
+| read_one_margin          | column.read1_margin_mv        | 300 mV   | 616 (ff_hot, 1.62 V)             | transistors |
+| read_one_margin_mismatch | column.read1_margin_mv        | 300 mV   | 593 (ff_hot, 1.62 V, sample 1)   | transistors |
+| retention_hnm            | hold.hnm_mv                   | 120 mV   | 395 (sf_cold, sample 19)         | transistors |
+| sleep_current            | sleep.i_sleep_na              | 150 nA   | 0.319 (tt)                       | transistors |
+| wake_time                | macro.t_wake_ns               | 200 ns   | 153.6 (ss_cold)                  | transistors |
+| read_energy              | macro.read_energy_pj          | 20 pJ    | 13.9 (tt)                        | transistors |
+| clamp_settled            | sleep.drift_mv                | 5 mV     | 0.112 (sf_cold)                  | transistors |
+| model_agreement          | model.read1_error_mv          | 30 mV    | 3.05 (ff_hot, 1.98 V; 0.85 at 1.62 V) | model and transistors |
+| read_one_margin_512 (stretch) | model.read1_margin_512_mv | 100 mV  | 696 (ff_hot, 1.98 V)             | model     |
+| sequencer_bench          | sequencer_sim.failures        | 0        | 0                                | RTL       |
+| sequencer_reset          | sequencer_sim.unknown_outputs | 0        | 0                                | RTL       |
+| sequencer_routed         | sequencer_flow.violations     | 0        | 0                                | routed flow netlist |
+| sequencer_slack_slow     | sequencer_flow.slack_slow_ns  | 0 ns     | 0.627 (hold, ss_100C_1v60)       | routed flow netlist |
+| sequencer_slack_fast     | sequencer_flow.slack_fast_ns  | 0 ns     | 0.157 (hold, ff_n40C_1v95)       | routed flow netlist |
 
-In the same run the tile's configuration, `signoff run signoff/tile.toml`,
-passed DRC, LVS and its row tile_function (no bit wrong in the extracted
-8 by 8 tile at all five corners), and each planted fault was caught. The
-macro bench's second run entered sleep from the active macro and woke 20 us
-later with no bit wrong at every corner. VDDP was then 483 mV at ff_hot and
-621 mV at fs_hot, about half collapsed, but still 1.62 V to 1.72 V at the
-other corners. The deep sleep in which VDDP falls under 50 mV, about 1.7 s at
-ss_cold, is not simulated and stays on the pending list. With VDD fed through
-5 Ohm and 2 nH with 100 pF of decoupling, the wake drew at most 4.6 mA and
-drooped VDD by 24 mV (ff_hot), and the rails settled within 24.6 ns of HDR_EN
-(ss_cold). While isolated, Q stayed under 16.3 mV and the wordlines under
-0.1 mV.
+Every row is met. The stretch row is judged at ff_hot at its own supply of
+1.98 V. At 1.62 V the model gives 612 mV with 512 cells, and 466 mV with
+1024 cells, the bank of a later macro. In the same run the tile's
+configuration, `signoff run signoff/tile.toml`, passed DRC, LVS and its row
+tile_function (no bit wrong in the extracted 8 by 8 tile at all five corners),
+and each of the four planted faults was caught: the Q latch's pull-up on VDD
+in place of VDDP (sleep_current), a long-channel precharge device
+(model_agreement), the footer enable waiting for CLK (sequencer_bench), and a
+missing contact in the tile (LVS).
+
+The macro bench's second run entered sleep from the active macro and woke 20
+us later with no bit wrong at every corner. VDDP was then 481 mV at ff_hot and
+621 mV at fs_hot, about half collapsed, and 1.62 V to 1.71 V at the other
+corners. The deep sleep in which VDDP falls under 50 mV is not in the bench
+and stays on the pending list (`doc/design_failures.rst`, sections 7 and 8).
+With VDD fed through 5 Ohm and 2 nH with 100 pF of decoupling, the wake drew
+at most 4.6 mA and drooped VDD by 24 mV (ff_hot), and the rails settled within
+24.6 ns of HDR_EN rising (ss_cold), within 5% of VDD. While isolated, Q stayed under 16.3 mV and
+the wordlines under 0.1 mV.
+
+The sequencer's Icarus bench (`benches/sequencer_sim.py`) compares all six
+outputs with a model of the step table after every CLK edge and every input
+change. It runs wake from reset, sleep entry, SLEEP falling after each entry
+edge and with CLK stopped, RST_N asserted at every step, and 40,000
+fixed-seed random cycles. Its reset test counts the outputs still unknown
+once RST_N falls with CLK stopped. The flow bench (`benches/sequencer_flow.py`)
+runs the stock OpenROAD flow on sky130hd in about 1.5 minutes and times the
+routed design alone at each corner with a 5% derate.
+
+The datasheet, `doc/datasheet.rst`, gives these figures with the sleep and
+wake sequence, the model's equations and its curves.
 
 ## 5. Sleep current
 
