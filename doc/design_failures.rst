@@ -100,5 +100,7 @@ tt all flipped a sequencer flip-flop near the same moment: gmin of 1e-15 and
 backward Euler (maxorder 1) and the trapezoidal rule. Backward Euler woke with
 no bit wrong at ff_hot and fs_hot, but at sf_cold VDDP was still 86 mV after
 4 s. The trapezoidal rule also flipped the sequencer at sf_cold, where ISO
-fell while asleep and 40 bits were wrong. The committed bench
+fell while asleep and 40 bits were wrong. Feeding VDD through its 5 Ohm alone,
+or damping the 2 nH with 10 Ohm, moved the flip to 4.5 ms and 4.7 ms but did
+not remove it. The committed bench
 wakes 20 us after entry, and the deep sleep stays on the pending list.
