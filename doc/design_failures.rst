@@ -102,5 +102,7 @@ no bit wrong at ff_hot and fs_hot, but at sf_cold VDDP was still 86 mV after
 4 s. The trapezoidal rule also flipped the sequencer at sf_cold, where ISO
 fell while asleep and 40 bits were wrong. Feeding VDD through its 5 Ohm alone,
 or damping the 2 nH with 10 Ohm, moved the flip to 4.5 ms and 4.7 ms but did
-not remove it. The committed bench
+not remove it. A 1 TOhm shunt on every node (ngspice's rshunt) flipped the
+sequencer at ff_hot and fs_hot as well and left 10 wrong bits at ss_cold, and
+it also pulled VVSS down by 100 mV at ss_cold, so it is no cure in any case. The committed bench
 wakes 20 us after entry, and the deep sleep stays on the pending list.
