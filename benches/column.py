@@ -50,19 +50,27 @@ def deck(template, includes):
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-def figures(log):
-    """{name: value} of the deck's figures. t_access_ns is left out, as the deck leaves it
-    out, only where a bit was read wrong."""
+def printed(log, names):
+    """{name: value} of the lines `name = number` that a run printed for the names
+    asked. A failed measure, an ngspice error or a value that is not a number
+    fails the run."""
     if failed := re.findall(r"(?im)^.*\bmeas\w*\s+\w+\s+(\w+).*failed!", log):
         raise BenchError(f"the measure {', '.join(failed)} failed")
     if errors := re.findall(r"(?m)^\s*(?:Error|ERROR|Fatal).*$", log):
         raise BenchError(f"ngspice: {errors[0].strip()}")
     found = {}
     for name, word in re.findall(r"(?m)^(\w+) = (.*)$", log):
-        if name in FIGURES:
+        if name in names:
             if not re.fullmatch(NUMBER, word.strip()):
                 raise BenchError(f"{name} = '{word.strip()}' is not a number")
             found[name] = float(word)
+    return found
+
+
+def figures(log):
+    """{name: value} of the deck's figures. t_access_ns is left out, as the deck leaves it
+    out, only where a bit was read wrong."""
+    found = printed(log, FIGURES)
     wanted = [name for name in FIGURES if name != "t_access_ns"]
     if missing := [name for name in wanted if name not in found]:
         raise BenchError(f"the run printed no {', '.join(missing)}")

@@ -25,7 +25,6 @@ spec = importlib.util.spec_from_file_location("column", os.path.join(ROOT, "benc
 column = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(column)
 
-NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 CELL = "bitcell10t"
 
 # Leakage is taken at two gmin values a decade apart and must agree to 1%,
@@ -55,8 +54,8 @@ PRECHARGE_TIME = 20e-9
 CELLS = (128, 512, 1024)
 
 
-class BenchError(RuntimeError):
-    """A block run gave no values that can be trusted."""
+# The column's log reader raises this too
+BenchError = column.BenchError
 
 
 # ------------------------------------------------------------------------------
@@ -64,18 +63,9 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------------------
 def results(log, names):
     """{name: value} of the echoed values, every one of names present and a number."""
-    if failed := re.findall(r"(?im)^.*\bmeas\w*\s+\w+\s+(\w+).*failed!", log):
-        raise BenchError(f"the measure {', '.join(failed)} failed")
-    if errors := re.findall(r"(?m)^\s*(?:Error|ERROR|Fatal).*$", log):
-        raise BenchError(f"ngspice: {errors[0].strip()}")
+    found = column.printed(log, names)
     if re.search(r"(?im)^.*transient op started", log):
         raise BenchError("the operating point fell back to a transient one, which can leave a latch undecided")
-    found = {}
-    for name, word in re.findall(r"(?m)^(\w+) = (.*)$", log):
-        if name in names:
-            if not re.fullmatch(NUMBER, word.strip()):
-                raise BenchError(f"{name} = '{word.strip()}' is not a number")
-            found[name] = float(word)
     if missing := [name for name in names if name not in found]:
         raise BenchError(f"the run printed no {', '.join(missing)}")
     return found
