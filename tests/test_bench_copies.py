@@ -1,19 +1,25 @@
 # ==============================================================================
 # test_bench_copies.py          Lumped bench devices match their blocks
 # ==============================================================================
-"""The hold, sleep and column benches repeat devices of bitcell10t and row_driver
-as lumped kit devices. A resize of a block must reach every copy."""
+"""The hold, sleep, column and model benches repeat devices of bitcell10t and
+row_driver as kit devices. A resize of a block must reach every copy."""
 
 import importlib.util
 import os
+import sys
 
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 
 spec = importlib.util.spec_from_file_location("macro_parts", os.path.join(ROOT, "benches", "macro_parts.py"))
 macro_parts = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(macro_parts)
+
+spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
+model_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model_bench)
 
 
 def sizes(model, parameters):
@@ -29,15 +35,19 @@ def block(name):
             for instance, _, model, parameters in macro_parts.subcircuit_devices(path, name)}
 
 
-def bench_devices(path):
-    """{instance: sizes} of every kit device line in a bench deck."""
+def deck_devices(text):
+    """{instance: sizes} of every kit device line in a deck."""
     found = {}
-    with open(os.path.join(ROOT, path)) as source:
-        for line in source:
-            words = line.split()
-            if len(words) > 5 and words[0][0] in "Xx" and words[5].startswith("sky130_fd_pr__"):
-                found[words[0]] = sizes(words[5], " ".join(words[6:]))
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "Xx" and words[5].startswith("sky130_fd_pr__"):
+            found[words[0]] = sizes(words[5], " ".join(words[6:]))
     return found
+
+
+def bench_devices(path):
+    with open(os.path.join(ROOT, path)) as source:
+        return deck_devices(source.read())
 
 
 CELL = block("bitcell10t")
@@ -64,3 +74,19 @@ def test_lumped_copies_match_the_block(bench, expected):
     for name, size in expected.items():
         assert name in found, f"{bench}: {name} is missing"
         assert found[name] == size, f"{bench}: {name} is {found[name]}, the block has {size}"
+
+
+CORE = ("XPU_Q", "XPU_QB", "XPD_Q", "XPD_QB", "XAX_Q", "XAX_QB")
+MODEL_COPIES = [
+    ("sleep", model_bench.sleep_deck(), {f"XARR_{role}": CELL[ARRAY_ROLES[role]]
+                                         for role in ("PUQ", "PUQB", "PDQ", "PDQB")}),
+    ("hold", model_bench.hold_deck(2, 0.3), {f"{name}{k}": CELL[name] for name in CORE for k in range(2)}),
+]
+
+
+@pytest.mark.parametrize("deck, text, expected", MODEL_COPIES, ids=[deck for deck, _, _ in MODEL_COPIES])
+def test_model_bench_copies_match_the_block(deck, text, expected):
+    found = deck_devices(text)
+    for name, size in expected.items():
+        assert name in found, f"model {deck} deck: {name} is missing"
+        assert found[name] == size, f"model {deck} deck: {name} is {found[name]}, the block has {size}"
