@@ -56,6 +56,18 @@ def test_stop_times_are_written_without_an_exponent():
     assert float(stops[-1][:-1]) > macro_parts.EARLY_SLEEP_NS
 
 
+def test_long_sleep_stop_time_keeps_its_scale(tmp_path, monkeypatch):
+    # A sleep of seconds gives a stop time past 1e6 ns, where a six-digit
+    # format turns to an exponent.
+    monkeypatch.setattr(macro_parts, "EARLY_SLEEP_NS", 4e9)
+    paths = [tmp_path / name for name in ("stimulus.inc", "slice.inc", "expected.csv")]
+    macro_parts.write_outputs(*map(str, paths))
+    stops = [line.split("=")[1].strip() for line in paths[0].read_text().splitlines()
+             if line.startswith(".csparam stop_")]
+    assert "e" not in stops[-1].lower()
+    assert float(stops[-1][:-1]) == pytest.approx(4e9, rel=1e-4)
+
+
 def test_every_word_written_before_a_sleep_is_read_after_it():
     cycles = macro_parts.retention_from_active()
     times, _ = macro_parts.edges(cycles)
