@@ -7,8 +7,9 @@
 module sequencer_tb;
 
     localparam realtime HALF          = 20.0;       // 25 MHz
-    localparam realtime SETTLE        = 1.0;
+    localparam realtime SETTLE        = 5.0;
     localparam realtime INPUT_DELAY   = 2.0;
+    localparam realtime NEAR_EDGE     = 0.5;
     localparam int      SEED          = 20261224;
     localparam int      RANDOM_CYCLES = 40000;
     localparam int      SHOWN         = 20;
@@ -102,8 +103,15 @@ module sequencer_tb;
         checks++;
     endtask
 
-    always @(posedge clk)    #(SETTLE) check("after the rising edge");
-    always @(negedge clk)    #(SETTLE) check("after the falling edge");
+    // An edge check is skipped while an input change is still settling,
+    // because the cell models take a unit delay a stage and the check made
+    // SETTLE after that change covers it.
+    realtime changed = 0.0;
+
+    always @(sleep or rst_n) changed = $realtime;
+
+    always @(posedge clk)    #(SETTLE) if ($realtime - changed >= SETTLE) check("after the rising edge");
+    always @(negedge clk)    #(SETTLE) if ($realtime - changed >= SETTLE) check("after the falling edge");
     always @(sleep or rst_n) #(SETTLE) check("after an input changed");
 
     // -------------------------------------------------------------------------
@@ -117,6 +125,15 @@ module sequencer_tb;
 
     task automatic drive_sleep(input logic level, input int after_edges);
         edges(after_edges);
+        sleep = level;
+    endtask
+
+    // SLEEP changes NEAR_EDGE before or after a rising edge, so that edge
+    // samples the new or the old level.
+    task automatic drive_sleep_near_edge(input logic level, input int after_edges, input bit early);
+        repeat (after_edges) @(posedge clk);
+        if (early) #(2.0 * HALF - NEAR_EDGE);
+        else        #(NEAR_EDGE);
         sleep = level;
     endtask
 
@@ -169,6 +186,16 @@ module sequencer_tb;
             drive_sleep(1'b1, 2);
             drive_sleep(1'b0, entry_edge + 1);
             edges(2);
+        end
+
+        for (int entry_edge = 0; entry_edge <= 3; entry_edge++) begin
+            for (int side = 0; side < 4; side++) begin
+                phase = $sformatf("SLEEP rises %s an edge, falls %s an edge after entry edge %0d",
+                                  side[0] ? "before" : "after", side[1] ? "before" : "after", entry_edge);
+                drive_sleep_near_edge(1'b1, 3, side[0]);
+                drive_sleep_near_edge(1'b0, entry_edge + 1, side[1]);
+                edges(3);
+            end
         end
 
         phase = "CLK stopped asleep";

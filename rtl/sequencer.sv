@@ -41,7 +41,12 @@ module sequencer (
         ASLEEP = 2'b10
     } step_t;
 
-    step_t step, step_next;
+    // Synthesis must keep these codes. A re-encoded register (one-hot) has
+    // codes that SLEEP sampled in its setup window can reach and that never
+    // leave AWAKE while SLEEP is high. The register is a plain vector so that
+    // a testbench can force any code into it.
+    (* fsm_encoding = "none" *) logic [1:0] step;
+    step_t step_next;
 
     always_comb begin
         if (!sleep) begin
