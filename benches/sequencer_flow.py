@@ -3,8 +3,9 @@
 # sequencer_flow.py          Sequencer routed by the stock OpenROAD flow
 # ==============================================================================
 """Runs the stock ORFS flow on rtl/sequencer.sv in $SIGNOFF_DIR, times the
-routed design alone at the slow and at the fast corner, and prints the worst
-slack of each and the violations of the final route."""
+routed design alone at the slow and at the fast corner, runs the sequencer's
+gate-level benches on the routed netlist, and prints the worst slack of each
+corner and the violations of the final route and of those benches."""
 
 import math
 import os
@@ -13,6 +14,9 @@ import shutil
 import subprocess
 import sys
 import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import sequencer_sim  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FLOW_DIR = os.path.join(ROOT, "flow", "sequencer")
@@ -99,8 +103,9 @@ def route_violations(route_log, drc_report, antenna_report):
     return drc, antenna
 
 
-def figures(slack, drc, antenna):
-    """The printed figures, from {corner: (setup, hold)} and the two violation counts."""
+def figures(slack, drc, antenna, gates):
+    """The printed figures, from {corner: (setup, hold)}, the two violation
+    counts and the gate-level figures of the routed netlist."""
     found = {}
     for corner in LIBERTY:
         setup, hold = slack[corner]
@@ -108,9 +113,16 @@ def figures(slack, drc, antenna):
         found[f"hold_slack_{corner}_ns"] = hold
     found["drc_violations"] = drc
     found["antenna_violations"] = antenna
+    found["routed_flip_flops"] = gates["flip_flops"]
+    found["routed_upsets"] = gates["upsets"]
+    found["routed_failures"] = gates["failures"]
     for corner in LIBERTY:
         found[f"slack_{corner}_ns"] = min(slack[corner])
-    found["violations"] = drc + antenna
+
+    # The routed netlist's bench failures, a flip-flop count other than the
+    # RTL's included, count as violations because no other bench sees that
+    # netlist.
+    found["violations"] = drc + antenna + gates["failures"]
     return found
 
 
@@ -193,12 +205,20 @@ def main():
                              folder, os.path.join(folder, f"timing_{corner}.log"))
             slack[corner] = corner_slack(log)
         timing_seconds = time.monotonic() - started
+
+        # Gate-level benches on the routed netlist
+        started = time.monotonic()
+        gates = sequencer_sim.gate_level(folder, require(os.path.join(results, "6_final.v")), "routed_netlist")
+        bench_seconds = time.monotonic() - started
     except FlowError as error:
         raise SystemExit(f"sequencer_flow.py: {error}")
+    except sequencer_sim.BenchError as error:
+        raise SystemExit(f"sequencer_flow.py: routed netlist: {error}")
 
-    for name, value in figures(slack, drc, antenna).items():
+    for name, value in figures(slack, drc, antenna, gates).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"sequencer_flow.py: flow {flow_seconds:.0f} s, timing {timing_seconds:.0f} s")
+    print(f"sequencer_flow.py: flow {flow_seconds:.0f} s, timing {timing_seconds:.0f} s,"
+          f" gate-level benches {bench_seconds:.0f} s")
 
 
 if __name__ == "__main__":

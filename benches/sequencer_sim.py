@@ -12,6 +12,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl", "sequencer.sv")
@@ -166,7 +167,7 @@ def cell_kind(cell):
 
 
 def flip_flops(netlist):
-    """{instance: D net} of every flip-flop. A latch, a flip-flop without a D
+    """{instance: (D net, Q net)} of every flip-flop. A latch, a flip-flop without a D
     pin, or two flip-flops on one D net fail, because the upset bench could not
     load every code into them."""
     found = {}
@@ -178,8 +179,8 @@ def flip_flops(netlist):
             continue
         if "D" not in pins:
             raise NetlistError(f"flip-flop {name} ({cell}) has no D pin")
-        found[name] = pins["D"]
-    nets = list(found.values())
+        found[name] = (pins["D"], pins.get("Q", pins.get("Q_N", "")))
+    nets = [d_net for d_net, _ in found.values()]
     if shared := sorted({net for net in nets if nets.count(net) > 1}):
         raise NetlistError(f"flip-flops share the D net {shared[0]}")
     return found
@@ -202,7 +203,8 @@ def gate_state_include(flops):
     rising edge. The nets are forced, so every gate that they feed sees the
     code for that edge as well."""
     names = sorted(flops)
-    shown = " ".join(name.lstrip("\\") for name in names)
+    # Highest code bit first, as the bench prints a code
+    shown = " ".join((flops[name][1] or name).lstrip("\\").strip() for name in reversed(names))
     lines = [f"localparam int STATE_BITS = {len(names)};",
              f'localparam string STATE_NAMES = "{shown}";',
              "logic [STATE_BITS-1:0] upset_code;",
@@ -227,7 +229,7 @@ def rtl_state_include():
         bits += [register if width == 1 else f"{register}[{bit}]" for bit in range(width)]
         low = high + 1
     lines = [f"localparam int STATE_BITS = {low};",
-             f'localparam string STATE_NAMES = "{" ".join(bits)}";',
+             f'localparam string STATE_NAMES = "{" ".join(reversed(bits))}";',
              "logic [STATE_BITS-1:0] upset_code;",
              "",
              "task load_state(input logic [STATE_BITS-1:0] code);",
@@ -253,7 +255,7 @@ def gate_level(folder, netlist_path, label):
     models = [os.path.join(library, name) for name in CELL_MODELS]
     found = {"flip_flops": len(flops), "failures": abs(len(flops) - FLIP_FLOPS)}
     if len(flops) != FLIP_FLOPS:
-        print(f"FAIL {label}: {len(flops)} flip-flops, the RTL needs {FLIP_FLOPS}")
+        print(f"FAIL {label}: {len(flops)} flip-flops, the RTL needs {FLIP_FLOPS}", file=sys.stderr)
     for top, source, name in GATE_BENCHES:
         log = simulate(work, top, models + [os.path.abspath(netlist_path), source], GATE_DEFINES)
         found["failures"] += figure(log, name)

@@ -19,6 +19,10 @@ def case(name):
     return sequencer_flow.read(os.path.join(CASES, name))
 
 
+# Gate-level figures of a routed netlist that passed its benches
+CLEAN_GATES = {"flip_flops": 8, "upsets": 512, "failures": 0}
+
+
 def violations(log, drc_report, antenna_report):
     return sequencer_flow.route_violations(case(log), case(drc_report), case(antenna_report))
 
@@ -38,7 +42,7 @@ def test_figures_of_the_routed_run():
     slack = {"slow": sequencer_flow.corner_slack(case("timing_slow.log")),
              "fast": sequencer_flow.corner_slack(case("timing_fast.log"))}
     drc, antenna = violations("route_clean.log", "route_drc_clean.rpt", "antenna_clean.log")
-    found = sequencer_flow.figures(slack, drc, antenna)
+    found = sequencer_flow.figures(slack, drc, antenna, CLEAN_GATES)
     assert found["slack_slow_ns"] == pytest.approx(0.4098, abs=1e-9)
     assert found["slack_fast_ns"] == pytest.approx(0.1578, abs=1e-9)
     assert found["setup_slack_fast_ns"] == pytest.approx(26.9789, abs=1e-9)
@@ -56,8 +60,16 @@ def test_drc_violations_listed_in_the_report():
 def test_antenna_nets_add_to_drc_violations():
     drc, antenna = violations("route_antenna.log", "route_drc_clean.rpt", "antenna_two.log")
     assert (drc, antenna) == (0, 2)
-    found = sequencer_flow.figures({"slow": (1.0, 1.0), "fast": (1.0, 1.0)}, 3, antenna)
+    found = sequencer_flow.figures({"slow": (1.0, 1.0), "fast": (1.0, 1.0)}, 3, antenna, CLEAN_GATES)
     assert found["violations"] == 5
+
+
+def test_routed_bench_failures_add_to_violations():
+    gates = {"flip_flops": 11, "upsets": 4096, "failures": 7}
+    found = sequencer_flow.figures({"slow": (1.0, 1.0), "fast": (1.0, 1.0)}, 3, 2, gates)
+    assert found["violations"] == 12
+    assert found["routed_failures"] == 7
+    assert found["routed_flip_flops"] == 11
 
 
 def test_derates_in_the_timing_session():
@@ -77,7 +89,7 @@ def test_derates_in_the_timing_session():
 def test_worst_slack_in_either_order(log, setup, hold, worst):
     slack = sequencer_flow.corner_slack(case(log))
     assert slack == pytest.approx((setup, hold), abs=1e-9)
-    found = sequencer_flow.figures({"slow": slack, "fast": slack[::-1]}, 0, 0)
+    found = sequencer_flow.figures({"slow": slack, "fast": slack[::-1]}, 0, 0, CLEAN_GATES)
     assert found["slack_slow_ns"] == pytest.approx(worst, abs=1e-9)
     assert found["slack_fast_ns"] == pytest.approx(worst, abs=1e-9)
 

@@ -102,11 +102,19 @@ def test_reset_test_counts_an_output_left_out_of_reset(tmp_path):
     assert found == 1
 
 
-def test_script_prints_both_figures(tmp_path):
+def test_script_prints_every_figure(tmp_path):
     done = subprocess.run([sys.executable, SCRIPT], cwd=ROOT, capture_output=True, text=True,
                           env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode == 0, done.stderr
-    assert done.stdout.splitlines() == ["failures = 0", "unknown_outputs = 0"]
+    assert done.stdout.splitlines() == [
+        "failures = 0",
+        "unknown_outputs = 0",
+        "failures_rtl = 0",
+        "failures_yosys = 0",
+        "flip_flops_yosys = 8",
+        "upsets_rtl = 1024",
+        "upsets_yosys = 512",
+    ]
 
 
 def test_script_without_run_folder_fails():
