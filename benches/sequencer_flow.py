@@ -82,6 +82,22 @@ def corner_slack(log):
     return setup, hold
 
 
+def sleep_slack(log):
+    """(setup, hold) slack in ns of SLEEP into the flip-flops, from the one
+    endpoint that each report of one corner's timing log lists."""
+    found = []
+    for check in ("setup", "hold"):
+        begin, end = log.find(f"sleep_{check} begin"), log.find(f"sleep_{check} end")
+        if begin < 0 or end < begin:
+            raise FlowError(f"the timing log has no complete sleep_{check} section")
+        rows = re.findall(rf"^\S+ \(\w+\)\s+{NUMBER}\s+{NUMBER}\s+({NUMBER}) \((?:MET|VIOLATED)\)\s*$",
+                          log[begin:end], re.M)
+        if len(rows) != 1:
+            raise FlowError(f"{len(rows)} endpoints give the SLEEP {check} slack, not 1")
+        found.append(float(rows[0]))
+    return tuple(found)
+
+
 def last_count(log, pattern, what):
     found = re.findall(pattern, log, re.M)
     if not found:
@@ -103,14 +119,19 @@ def route_violations(route_log, drc_report, antenna_report):
     return drc, antenna
 
 
-def figures(slack, drc, antenna, gates):
+def figures(slack, drc, antenna, gates, sleep=None):
     """The printed figures, from {corner: (setup, hold)}, the two violation
-    counts and the gate-level figures of the routed netlist."""
+    counts, the gate-level figures of the routed netlist and, when given,
+    {corner: (setup, hold)} of SLEEP alone."""
     found = {}
     for corner in LIBERTY:
         setup, hold = slack[corner]
         found[f"setup_slack_{corner}_ns"] = setup
         found[f"hold_slack_{corner}_ns"] = hold
+    for corner in sleep or {}:
+        setup, hold = sleep[corner]
+        found[f"sleep_setup_slack_{corner}_ns"] = setup
+        found[f"sleep_hold_slack_{corner}_ns"] = hold
     found["drc_violations"] = drc
     found["antenna_violations"] = antenna
     found["routed_flip_flops"] = gates["flip_flops"]
@@ -145,6 +166,13 @@ puts "check_setup end"
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_checks -path_delay min_max -group_path_count 3 -digits 4
+
+puts "sleep_setup begin"
+report_checks -from [get_ports sleep] -to [all_registers -data_pins] -path_delay max -format end -digits 4
+puts "sleep_setup end"
+puts "sleep_hold begin"
+report_checks -from [get_ports sleep] -to [all_registers -data_pins] -path_delay min -format end -digits 4
+puts "sleep_hold end"
 """
 
 
@@ -193,7 +221,7 @@ def main():
                                         read(os.path.join(reports, "drt_antennas.log")))
 
         # Each corner alone
-        slack = {}
+        slack, sleep = {}, {}
         odb = require(os.path.join(results, "6_final.odb"))
         spef = require(os.path.join(results, "6_final.spef"))
         for corner, name in LIBERTY.items():
@@ -204,6 +232,7 @@ def main():
             log = run_logged(["openroad", "-no_init", "-no_splash", "-exit", script],
                              folder, os.path.join(folder, f"timing_{corner}.log"))
             slack[corner] = corner_slack(log)
+            sleep[corner] = sleep_slack(log)
         timing_seconds = time.monotonic() - started
 
         # Gate-level benches on the routed netlist
@@ -215,7 +244,7 @@ def main():
     except sequencer_sim.BenchError as error:
         raise SystemExit(f"sequencer_flow.py: routed netlist: {error}")
 
-    for name, value in figures(slack, drc, antenna, gates).items():
+    for name, value in figures(slack, drc, antenna, gates, sleep).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"sequencer_flow.py: flow {flow_seconds:.0f} s, timing {timing_seconds:.0f} s,"
           f" gate-level benches {bench_seconds:.0f} s")

@@ -9,6 +9,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "sequencer_flow")
+SLEEP_CASES = os.path.join(ROOT, "tests", "cases", "sequencer_flow_sleep")
 
 spec = importlib.util.spec_from_file_location("sequencer_flow", os.path.join(ROOT, "benches", "sequencer_flow.py"))
 sequencer_flow = importlib.util.module_from_spec(spec)
@@ -21,6 +22,10 @@ def case(name):
 
 # Gate-level figures of a routed netlist that passed its benches
 CLEAN_GATES = {"flip_flops": 8, "upsets": 512, "failures": 0}
+
+
+def sleep_case(name):
+    return sequencer_flow.read(os.path.join(SLEEP_CASES, name))
 
 
 def violations(log, drc_report, antenna_report):
@@ -136,3 +141,33 @@ def test_timing_liberty_matches_the_flow():
         text = config.read()
     for corner, name in sequencer_flow.LIBERTY.items():
         assert f"export {corner.upper()}_LIB_FILES = $(SEQUENCER_LIB_DIR)/{name}\n" in text
+
+
+# ------------------------------------------------------------------------------
+# SLEEP into the flip-flops
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("log, setup, hold", [
+    ("timing_sleep_slow.log", 34.1919, 1.0821),
+    ("timing_sleep_fast.log", 35.3273, 0.4499),
+])
+def test_sleep_slack_of_routed_runs(log, setup, hold):
+    assert sequencer_flow.sleep_slack(sleep_case(log)) == pytest.approx((setup, hold), abs=1e-9)
+
+
+def test_sleep_slack_is_printed_for_each_corner():
+    sleep = {"slow": (34.1919, 1.0821), "fast": (35.3273, 0.4499)}
+    found = sequencer_flow.figures({"slow": (1.0, 1.0), "fast": (1.0, 1.0)}, 0, 0, CLEAN_GATES, sleep)
+    assert found["sleep_setup_slack_slow_ns"] == pytest.approx(34.1919, abs=1e-9)
+    assert found["sleep_hold_slack_fast_ns"] == pytest.approx(0.4499, abs=1e-9)
+    assert found["violations"] == 0
+
+
+@pytest.mark.parametrize("log, message", [
+    ("timing_no_sleep.log",        "no complete sleep_setup section"),
+    ("timing_sleep_no_hold.log",   "no complete sleep_hold section"),
+    ("timing_sleep_two_hold.log",  "2 endpoints give the SLEEP hold slack"),
+    ("timing_sleep_garbled.log",   "0 endpoints give the SLEEP hold slack"),
+])
+def test_bad_sleep_report_fails(log, message):
+    with pytest.raises(sequencer_flow.FlowError, match=message):
+        sequencer_flow.sleep_slack(sleep_case(log))
