@@ -21,6 +21,10 @@ TILE = "bitcell_tile"
 FIGURES = ("errors", "t_access_ns", "read1_margin_mv", "trip_mv", "rbl1_mv", "trip_slope_mv_ns",
            "t_read1_ns", "t_read0_ns", "t_pch_b_rise_ns", "t_sae_rise_ns", "t_rwl_rise_ns",
            "t_write_ns", "t_precharge_ns")
+# The deck prints these once for each background pattern, as NAME_a_UNIT and NAME_b_UNIT
+PATTERNS = ("a", "b")
+PER_PATTERN = ("read1_margin_mv", "trip_mv", "rbl1_mv", "t_read1_ns", "t_read0_ns", "t_precharge_ns")
+SHARED = ("errors", "trip_slope_mv_ns", "t_pch_b_rise_ns", "t_sae_rise_ns", "t_rwl_rise_ns", "t_write_ns")
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 # Halving the 1 mV/ns ramp moved the trip by 0.55 mV at ss, 0 C, 1.62 V. A
 # faster ramp reads the trip low and the margin high.
@@ -67,19 +71,35 @@ def printed(log, names):
     return found
 
 
+def pattern_name(name, pattern):
+    """read1_margin_mv and "a" give read1_margin_a_mv."""
+    stem, _, unit = name.rpartition("_")
+    return f"{stem}_{pattern}_{unit}"
+
+
 def figures(log):
-    """{name: value} of the deck's figures. t_access_ns is left out, as the deck leaves it
-    out, only where a bit was read wrong."""
-    found = printed(log, FIGURES)
-    wanted = [name for name in FIGURES if name != "t_access_ns"]
-    if missing := [name for name in wanted if name not in found]:
+    """{name: value} of the bench, the worst of the two background patterns where the
+    deck prints one value a pattern. t_access_ns, the slower of the reads of 1 and 0,
+    is left out where a bit was read wrong."""
+    wanted = list(SHARED) + [pattern_name(name, pattern) for name in PER_PATTERN for pattern in PATTERNS]
+    raw = printed(log, wanted)
+    if missing := [name for name in wanted if name not in raw]:
         raise BenchError(f"the run printed no {', '.join(missing)}")
-    if found["trip_slope_mv_ns"] > SLOPE_LIMIT:
-        raise BenchError(f"RBL slewed at {found['trip_slope_mv_ns']:g} mV/ns through the trip, over {SLOPE_LIMIT:g}")
-    if found["errors"] == 0 and "t_access_ns" not in found:
-        raise BenchError("the run read every bit right but printed no t_access_ns")
-    if found["errors"] != 0 and "t_access_ns" in found:
-        raise BenchError("the run printed t_access_ns with bits read wrong")
+    if raw["trip_slope_mv_ns"] > SLOPE_LIMIT:
+        raise BenchError(f"RBL slewed at {raw['trip_slope_mv_ns']:g} mV/ns through the trip, over {SLOPE_LIMIT:g}")
+
+    for pattern in PATTERNS:
+        if (precharge := raw[pattern_name("t_precharge_ns", pattern)]) <= 0:
+            raise BenchError(f"RBL of pattern {pattern} reached 90% of VDDP {-precharge:g} ns before PCH_B fell")
+
+    found = {name: raw[name] for name in SHARED}
+    worst = min(PATTERNS, key=lambda pattern: raw[pattern_name("read1_margin_mv", pattern)])
+    for name in ("read1_margin_mv", "trip_mv", "rbl1_mv"):
+        found[name] = raw[pattern_name(name, worst)]
+    for name in ("t_read1_ns", "t_read0_ns", "t_precharge_ns"):
+        found[name] = max(raw[pattern_name(name, pattern)] for pattern in PATTERNS)
+    if found["errors"] == 0:
+        found["t_access_ns"] = max(found["t_read1_ns"], found["t_read0_ns"])
     return found
 
 

@@ -16,20 +16,41 @@ spec.loader.exec_module(column)
 
 
 def log(case):
-    with open(os.path.join(CASES, "column", case)) as text:
+    with open(os.path.join(CASES, "column_patterns", case)) as text:
         return text.read()
 
 
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
-def test_figures_of_a_good_run():
-    found = column.figures(log("good.log"))
-    assert found["t_access_ns"] == pytest.approx(1.6195)
-    assert found["read1_margin_mv"] == pytest.approx(778.84)
+# Pattern b has the lower margin and the slower read of 0, pattern a the
+# slower read of 1 and precharge, and the swapped log exchanges them.
+@pytest.mark.parametrize("case", ["good.log", "good_swapped.log"])
+def test_worst_of_the_patterns(case):
+    found = column.figures(log(case))
+    assert found["read1_margin_mv"] == pytest.approx(391.5)
+    assert found["trip_mv"] == pytest.approx(1090.5)
+    assert found["rbl1_mv"] == pytest.approx(1482)
     assert found["t_read1_ns"] == pytest.approx(-0.543)
+    assert found["t_read0_ns"] == pytest.approx(1.6195)
+    assert found["t_precharge_ns"] == pytest.approx(2.7427)
+    assert found["t_access_ns"] == pytest.approx(1.6195)
     assert found["errors"] == 0
-    assert "clkfall" not in found and "wl1a" not in found
+
+
+def test_only_the_bench_figures_are_kept():
+    found = column.figures(log("good.log"))
+    assert set(found) == set(column.FIGURES)
+
+
+def test_access_is_the_slower_read():
+    text = log("good.log").replace("t_read1_a_ns = -0.543", "t_read1_a_ns = 2.25")
+    assert column.figures(text)["t_access_ns"] == pytest.approx(2.25)
+
+
+def test_pattern_names():
+    assert column.pattern_name("read1_margin_mv", "a") == "read1_margin_a_mv"
+    assert column.pattern_name("t_precharge_ns", "b") == "t_precharge_b_ns"
 
 
 def test_wrong_bit_leaves_out_the_access_time():
@@ -57,13 +78,12 @@ def test_deck_keeps_its_title_first():
 # Runs that must fail
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("case, message", [
-    ("no_access.log", "printed no t_access_ns"),
-    ("access_with_wrong_bit.log", "with bits read wrong"),
-    ("garbled.log", "is not a number"),
-    ("missing.log", "printed no trip_mv"),
-    ("failed_measure.log", "measure q1a failed"),
-    ("ngspice_error.log", "ngspice: Error: no such vector"),
+    ("garbled.log", "read1_margin_b_mv = 'nan' is not a number"),
+    ("missing.log", "printed no t_precharge_b_ns"),
+    ("failed_measure.log", "measure pch90b failed"),
     ("fast_ramp.log", "slewed at 17.63 mV/ns"),
+    ("early_precharge.log", "pattern a reached 90% of VDDP 0.25 ns before PCH_B fell"),
+    ("old_format.log", "printed no read1_margin_a_mv"),
 ])
 def test_bad_run_fails(case, message):
     with pytest.raises(column.BenchError, match=message):
