@@ -21,7 +21,7 @@ TILE = "bitcell_tile"
 FIGURES = ("errors", "t_access_ns", "read1_margin_mv", "trip_mv", "rbl1_mv", "trip_slope_mv_ns",
            "t_read1_ns", "t_read0_ns", "t_pch_b_rise_ns", "t_sae_rise_ns", "t_rwl_rise_ns",
            "t_write_ns", "t_precharge_ns")
-# The deck prints these once for each background pattern, as NAME_a_UNIT and NAME_b_UNIT
+# Background patterns, printed as NAME_a_UNIT and NAME_b_UNIT
 PATTERNS = ("a", "b")
 PER_PATTERN = ("read1_margin_mv", "trip_mv", "rbl1_mv", "t_read1_ns", "t_read0_ns", "t_precharge_ns")
 SHARED = ("errors", "trip_slope_mv_ns", "t_pch_b_rise_ns", "t_sae_rise_ns", "t_rwl_rise_ns", "t_write_ns")
