@@ -142,9 +142,8 @@ XWRITE15  data we lat wbl_rest wblb_rest vddp 0 write_driver
 * ------------------------------------------------------------------------------
 * Rest of the array, 2047 cells lumped
 * ------------------------------------------------------------------------------
-* Each group repeats bitcell10t device for device with m. Every cell stores 0
-* (QB high), which turns MR2 on and leaves one less off device in the read
-* port stack, the worse state for leakage.
+* Each group repeats bitcell10t device for device with m. Every cell holds the
+* value of the parameter stored, which the run sets to 0 and then to 1.
 
 * Column 0, rows 1 to 127
 XCOL_PUQ   col_q      col_qb     vdd_array  vdd_array sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=127
@@ -187,9 +186,12 @@ XREST_MR4  vdd_mr4    rwlb_rest  rest_x     0    sky130_fd_pr__nfet_01v8 w=0.42 
 * Initial state
 * ------------------------------------------------------------------------------
 * VVSS and VDDP start at 0 V, so both rise to their sleep levels from below.
+.param stored=0
 .ic v(vvss)=0 v(vddp)=0
-.ic v(xcell.q)=0 v(xcell.qb)={vdd}
-.ic v(col_q)=0 v(col_qb)={vdd} v(row_q)=0 v(row_qb)={vdd} v(rest_q)=0 v(rest_qb)={vdd}
+.ic v(xcell.q)={vdd*stored} v(xcell.qb)={vdd*(1-stored)}
+.ic v(col_q)={vdd*stored}  v(col_qb)={vdd*(1-stored)}
+.ic v(row_q)={vdd*stored}  v(row_qb)={vdd*(1-stored)}
+.ic v(rest_q)={vdd*stored} v(rest_qb)={vdd*(1-stored)}
 
 * ------------------------------------------------------------------------------
 * Run and figures
@@ -202,52 +204,93 @@ XREST_MR4  vdd_mr4    rwlb_rest  rest_x     0    sky130_fd_pr__nfet_01v8 w=0.42 
 * The slice is static, so the time step is allowed to grow to 200 us and the
 * run is set by its 1000 output points. With gmin this low, VVSS climbs to its
 * level on the array's own leakage, tens of picoamperes at the cold corners,
-* so the run lasts 200 ms. Figures are taken over the last tenth.
+* so each run lasts 200 ms. Figures are taken over the last tenth.
+*
+* The whole array is run storing 0 and then storing 1. The total and its parts
+* are printed for the worse of the two, and the drift for the larger one.
 .control
 save v(vvss) v(vddp) i(VDD) i(VM_ARRAY) i(VM_MR4) i(VM_NOR) i(VM_SEQ) i(VM_SWITCH)
 save i(VSLEEP) i(VRST) i(VCEN) i(VWEN)
-tran 200u 200m 0 200u
+set worst_total = -1
+set worst_drift = -1
 
-* The pins held high come from the patch's supply too, so their current counts.
-let pins = -i(VSLEEP) - i(VRST) - i(VCEN) - i(VWEN)
-let supply = -i(VDD) + pins
-meas tran supply_avg avg supply from=180m to=200m
-meas tran array_avg avg i(VM_ARRAY) from=180m to=200m
-meas tran mr4_avg avg i(VM_MR4) from=180m to=200m
-meas tran nor_avg avg i(VM_NOR) from=180m to=200m
-meas tran seq_avg avg i(VM_SEQ) from=180m to=200m
-meas tran switch_avg avg i(VM_SWITCH) from=180m to=200m
-meas tran pins_avg avg pins from=180m to=200m
-meas tran vvss_start find v(vvss) at=180m
-meas tran vvss_end find v(vvss) at=200m
-meas tran vddp_start find v(vddp) at=180m
-meas tran vddp_end find v(vddp) at=200m
+foreach state 0 1
+  alterparam stored=$state
+  reset
+  tran 200u 200m 0 200u
 
-let i_sleep = 1e9 * supply_avg
-let i_array = 1e9 * array_avg
-let i_mr4 = 1e9 * mr4_avg
-let i_nor = 1e9 * nor_avg
-let i_sequencer = 1e9 * seq_avg
-let i_switch = 1e9 * switch_avg
-let i_pins = 1e9 * pins_avg
-let drift_vvss = 1000 * abs(vvss_end - vvss_start)
-let drift_vddp = 1000 * abs(vddp_end - vddp_start)
-let drift = drift_vvss
-if drift_vddp > drift_vvss
-  let drift = drift_vddp
+  * Pins held high come from the patch's supply too, so their current counts.
+  let pins = -i(VSLEEP) - i(VRST) - i(VCEN) - i(VWEN)
+  let supply = -i(VDD) + pins
+  meas tran supply_avg avg supply from=180m to=200m
+  meas tran array_avg avg i(VM_ARRAY) from=180m to=200m
+  meas tran mr4_avg avg i(VM_MR4) from=180m to=200m
+  meas tran nor_avg avg i(VM_NOR) from=180m to=200m
+  meas tran seq_avg avg i(VM_SEQ) from=180m to=200m
+  meas tran switch_avg avg i(VM_SWITCH) from=180m to=200m
+  meas tran pins_avg avg pins from=180m to=200m
+  meas tran vvss_start find v(vvss) at=180m
+  meas tran vvss_end find v(vvss) at=200m
+  meas tran vddp_start find v(vddp) at=180m
+  meas tran vddp_end find v(vddp) at=200m
+
+  * Per stored value
+  let i_sleep = 1e9 * supply_avg
+  let drift_vvss = 1000 * abs(vvss_end - vvss_start)
+  let drift_vddp = 1000 * abs(vddp_end - vddp_start)
+  let drift = drift_vvss
+  if drift_vddp > drift_vvss
+    let drift = drift_vddp
+  end
+  let vvss_level = 1000 * vvss_end
+  if $state = 0
+    echo "i_sleep_store0_na = $&i_sleep"
+    echo "drift_store0_mv = $&drift"
+    echo "vvss_store0_mv = $&vvss_level"
+  else
+    echo "i_sleep_store1_na = $&i_sleep"
+    echo "drift_store1_mv = $&drift"
+    echo "vvss_store1_mv = $&vvss_level"
+  end
+
+  * Worse of the two
+  let previous = $worst_drift
+  if drift > previous
+    set worst_drift = "$&drift"
+  end
+  let previous = $worst_total
+  if i_sleep > previous
+    let i_array = 1e9 * array_avg
+    let i_mr4 = 1e9 * mr4_avg
+    let i_nor = 1e9 * nor_avg
+    let i_sequencer = 1e9 * seq_avg
+    let i_switch = 1e9 * switch_avg
+    let i_pins = 1e9 * pins_avg
+    let vddp_level = 1000 * vddp_end
+    set worst_total = "$&i_sleep"
+    set worst_state = $state
+    set part_array = "$&i_array"
+    set part_mr4 = "$&i_mr4"
+    set part_nor = "$&i_nor"
+    set part_sequencer = "$&i_sequencer"
+    set part_switch = "$&i_switch"
+    set part_pins = "$&i_pins"
+    set level_vvss = "$&vvss_level"
+    set level_vddp = "$&vddp_level"
+  end
 end
-let vvss_level = 1000 * vvss_end
-let vddp_level = 1000 * vddp_end
-echo "i_sleep_na = $&i_sleep"
-echo "i_array_na = $&i_array"
-echo "i_mr4_na = $&i_mr4"
-echo "i_nor_na = $&i_nor"
-echo "i_sequencer_na = $&i_sequencer"
-echo "i_switch_na = $&i_switch"
-echo "i_pins_na = $&i_pins"
-echo "drift_mv = $&drift"
-echo "vvss_mv = $&vvss_level"
-echo "vddp_mv = $&vddp_level"
+
+echo "worst_store = $worst_state"
+echo "i_sleep_na = $worst_total"
+echo "i_array_na = $part_array"
+echo "i_mr4_na = $part_mr4"
+echo "i_nor_na = $part_nor"
+echo "i_sequencer_na = $part_sequencer"
+echo "i_switch_na = $part_switch"
+echo "i_pins_na = $part_pins"
+echo "drift_mv = $worst_drift"
+echo "vvss_mv = $level_vvss"
+echo "vddp_mv = $level_vddp"
 .endc
 
 .end
