@@ -32,9 +32,10 @@ XAX_QB    0     0      qb    0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 * ------------------------------------------------------------------------------
 * Series noise sources
 * ------------------------------------------------------------------------------
-* A positive noise voltage pushes a stored 1 toward 0. The ramp starts far
+* A positive noise voltage pushes a stored 1 toward 0. The noise starts far
 * enough out that only the stored 1 exists, so the operating point is unique.
-VNOISE    noise  0  pwl(0 -0.9 1u -0.9 10u 0 36m 0.9)
+* It then rests at 0 V for 200 ms while VVSS settles, and ramps over 36 ms.
+VNOISE    noise  0  pwl(0 -0.9 1u -0.9 10u 0 200m 0 236m 0.9)
 EQ        q_in   q  noise 0  -1
 EQB       qb_in  qb noise 0   1
 
@@ -50,7 +51,14 @@ XARR_PUQB array_qb vdd   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1
 XARR_PDQ  array_q  vvss  vvss  0    sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 m=2047
 XARR_PDQB array_qb vdd   vvss  0    sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 m=2047
 
-.nodeset v(vvss)=0.4
+* ------------------------------------------------------------------------------
+* Settling of VVSS
+* ------------------------------------------------------------------------------
+* The operating point of VVSS at gmin this low depends on the solver's path
+* and differs between mismatch samples. VVSS therefore starts at 0 V, as after
+* the footer turns off, and rises on the array's own leakage while the noise
+* rests at 0 V. At the cold corners that takes tens of milliseconds.
+.ic v(vvss)=0
 
 * VVSS is set by nanoamperes of array leakage against the clamp, and the default
 * gmin of 1e-12 S across every lumped junction would count among them.
@@ -64,39 +72,58 @@ XARR_PDQB array_qb vdd   vvss  0    sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1
 * with a time constant of up to a few ms, and the 36 ms ramp lets VVSS follow,
 * which lands within about 1 mV of a ten times slower ramp. A missing flip
 * leaves its measure undefined, so the run fails instead of printing a margin.
+*
+* VVSS must move by under 1 mV over the last 20 ms of its rest, or no margin
+* is printed and the run fails.
 .control
 save v(q) v(qb) v(vvss) v(noise)
 
-tran 1u 36m 0 18u
+tran 1u 236m 0 18u
 let diff = v(q) - v(qb)
 meas tran noise_one find v(noise) when diff=0 fall=1
 meas tran vvss_flip find v(vvss) when diff=0 fall=1
-meas tran vvss_rest find v(vvss) when v(noise)=0 rise=1
+meas tran vvss_early find v(vvss) at=180m
+meas tran vvss_rest find v(vvss) at=200m
 set margin_one = "$&noise_one"
 set level = "$&vvss_rest"
 set level_flip = "$&vvss_flip"
+let drift_one = 1000 * abs(vvss_rest - vvss_early)
+set settle_one = "$&drift_one"
 
-* Reverse the sense so the ramp starts from a stored 0
+* Stored 0, with the noise sense reversed
 alter EQ gain=1
 alter EQB gain=-1
-tran 1u 36m 0 18u
+tran 1u 236m 0 18u
 let diff = v(q) - v(qb)
 meas tran noise_zero find v(noise) when diff=0 rise=1
+meas tran vvss_early find v(vvss) at=180m
+meas tran vvss_rest find v(vvss) at=200m
 set margin_zero = "$&noise_zero"
+let drift_zero = 1000 * abs(vvss_rest - vvss_early)
 
+* Figures
 let one_mv = 1000 * $margin_one
 let zero_mv = 1000 * $margin_zero
 let hnm = one_mv
 if zero_mv < one_mv
   let hnm = zero_mv
 end
+let drift = $settle_one
+if drift_zero > drift
+  let drift = drift_zero
+end
 let vvss_sleep = 1000 * $level
 let vvss_at_flip = 1000 * $level_flip
 echo "hnm_one_mv = $&one_mv"
 echo "hnm_zero_mv = $&zero_mv"
-echo "hnm_mv = $&hnm"
 echo "vvss_mv = $&vvss_sleep"
 echo "vvss_flip_mv = $&vvss_at_flip"
+echo "vvss_drift_mv = $&drift"
+if drift < 1
+  echo "hnm_mv = $&hnm"
+else
+  echo "VVSS has not settled, so no margin is printed"
+end
 .endc
 
 .end
