@@ -13,7 +13,7 @@ SC_HD    := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 LIBERTY  := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl decoder bench-parts test unit signoff clean sleep-curve crossings hold-spread margin-curve datasheet
+.PHONY: all setup rtl decoder bench-parts test unit signoff clean sleep-curve crossings hold-spread margin-curve datasheet header-leakage
 
 all: rtl layout
 
@@ -90,6 +90,26 @@ hold-spread: setup all
 
 margin-curve: setup all
 	$(PYTHON) scripts/sweeps.py margin-curve doc/margin_curve.csv
+
+# The deck carries no kit library, so each run gets the library line, the
+# temperature and the supply ahead of its body.
+HEADER_LEAKAGE_RUNS := tt:27:1.8 ff:70:1.98
+
+header-leakage:
+	mkdir -p build/header_leakage
+	@for run in $(HEADER_LEAKAGE_RUNS); do \
+	    set -- $$(echo $$run | tr : ' '); \
+	    deck=build/header_leakage/$$1.sp; \
+	    { head -1 benches/header_leakage.sp; \
+	      echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice $$1"; \
+	      echo ".temp $$2"; \
+	      echo ".param vdd=$$3"; \
+	      sed 1d benches/header_leakage.sp; } > $$deck; \
+	    echo "== header leakage at $$1, $$2 C, $$3 V"; \
+	    ngspice -b $$deck > build/header_leakage/$$1.log 2>&1 || { cat build/header_leakage/$$1.log; exit 1; }; \
+	    grep -q "^gmin_change_pct" build/header_leakage/$$1.log || { echo "$$1: no table"; exit 1; }; \
+	    sed -n '/^Index/,/^gmin_change_pct/p' build/header_leakage/$$1.log; \
+	done
 
 # The curves come from the recorded tables above and one macro run at tt.
 datasheet: setup all layout-png
