@@ -54,10 +54,14 @@ XARR_PDQB array_qb vdd   vvss  0    sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1
 * ------------------------------------------------------------------------------
 * Settling of VVSS
 * ------------------------------------------------------------------------------
-* The operating point of VVSS at gmin this low depends on the solver's path
-* and differs between mismatch samples. VVSS therefore starts at 0 V, as after
-* the footer turns off, and rises on the array's own leakage while the noise
-* rests at 0 V. At the cold corners that takes tens of milliseconds.
+* The solver's operating point of VVSS at gmin this low is not trusted. VVSS
+* therefore starts at 0 V, as after the footer turns off, and rises on the
+* array's own leakage while the noise rests at 0 V. At sf_cold it comes within
+* 0.2 mV of its level in about 50 ms.
+*
+* The lumped copies share one mismatch draw, so the array's leakage moves as
+* one between samples and VVSS spreads far wider than in a real array (about
+* 50 to 275 mV across 20 samples at ss, 70 C, 1.62 V).
 .ic v(vvss)=0
 
 * VVSS is set by nanoamperes of array leakage against the clamp, and the default
