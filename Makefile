@@ -106,7 +106,7 @@ header-leakage:
 	      echo ".param vdd=$$3"; \
 	      sed 1d benches/header_leakage.sp; } > $$deck; \
 	    echo "== header leakage at $$1, $$2 C, $$3 V"; \
-	    ngspice -b $$deck > build/header_leakage/$$1.log 2>&1 || { cat build/header_leakage/$$1.log; exit 1; }; \
+	    (cd build/header_leakage && ngspice -b $$1.sp > $$1.log 2>&1) || { cat build/header_leakage/$$1.log; exit 1; }; \
 	    grep -q "^gmin_change_pct" build/header_leakage/$$1.log || { echo "$$1: no table"; exit 1; }; \
 	    sed -n '/^Index/,/^gmin_change_pct/p' build/header_leakage/$$1.log; \
 	done
