@@ -16,13 +16,21 @@ BITS = 16
 VALID_SHARE = 0.2
 SETTLE_SHARE = 0.05
 WORDLINES = ("wwl_126", "rwl_126", "wwl_127", "rwl_127")
+FLOPS = ("xseq.n_reset_meta", "xseq.n_reset_n", "xseq.n_step_0_", "xseq.n_power_on",
+         "ready", "acc_en", "clamp", "iso")
+HEADER = "@m.xpsw.xhdr.msky130_fd_pr__pfet_01v8[id]"
+PULLDOWN = "@m.xpsw.xpd.msky130_fd_pr__nfet_01v8[id]"
 
 # Sleep entered from an active macro counts only once VDDP has collapsed and
 # VVSS is close to its level.
 VDDP_COLLAPSED = 0.050
 VVSS_SETTLED = 0.010
 # Smaller steps between the three VVSS samples are taken as simulator noise.
-STEP_NOISE = 1e-5
+# The step that lands on the restart edge after a sleep of 300 ms moved VVSS by
+# 13 uV at ss_cold with VVSS flat to 1 uV before it.
+STEP_NOISE = 5e-5
+# The sequencer's flip-flops settle within this time of the entry edge.
+FLOP_SETTLE = 5e-9
 
 
 class BenchError(Exception):
@@ -261,6 +269,22 @@ def retention(waves, window):
     return found
 
 
+def flop_changes(waves, window, supply):
+    """State changes of the sequencer's flip-flops while CLK is stopped in a sleep entered
+    from an active macro, from just after entry edge 2 to the edge on which CLK restarts."""
+    times = vector(waves, "time")
+    wake, entry = float(window["time_ns"]) * 1e-9, float(window["access_ns"]) * 1e-9
+    if not times[0] <= entry + FLOP_SETTLE < wake <= times[-1]:
+        raise BenchError(f"the retention window ending at {wake * 1e9:.1f} ns lies outside the run")
+    return sum(len(crossings(times, vector(waves, name), supply / 2, entry + FLOP_SETTLE, wake)) for name in FLOPS)
+
+
+def peak_current(waves, name, windows):
+    """Largest magnitude of a device current over the windows, in A."""
+    times, current = vector(waves, "time"), vector(waves, name)
+    return max(abs(value_at(times, current, at)) for window in windows for at in window_points(times, window))
+
+
 def retention_failures(results):
     """Reasons why the deep sleep did not reach the state that its wake must start from."""
     failures = []
@@ -284,6 +308,7 @@ def figures(folder, expected_path, supply):
     scenarios = sorted({row["scenario"] for row in rows}, key=int)
     results, errors = {}, 0
     asleep, wordlines, currents, droops, rails, glitches = [], [], [], [], [], []
+    header, overlap, flips = [], [], 0
     for scenario in scenarios:
         waves = read_waveforms(os.path.join(folder, f"macro_{scenario}.txt"))
         mine = [row for row in rows if row["scenario"] == scenario]
@@ -301,15 +326,19 @@ def figures(folder, expected_path, supply):
             currents.append(current)
             droops.append(droop)
             rails.append(rails_settle(waves, window, supply))
+            header.append(peak_current(waves, HEADER, [window]))
+            overlap.append(peak_current(waves, PULLDOWN, [window]))
         for window in (row for row in mine if row["kind"] == "asleep"):
             asleep.append(highest_q(waves, window))
             wordlines.append(highest(waves, window, WORDLINES))
         for window in (row for row in mine if row["kind"] == "energy"):
             results["read_energy_pj"] = read_energy(waves, window, supply) * 1e12
+            results["i_pulldown_awake_pa"] = peak_current(waves, PULLDOWN, [window]) * 1e12
         for window in (row for row in mine if row["kind"] == "glitch"):
             glitches.append(glitch(waves, window))
         for window in (row for row in mine if row["kind"] == "retention"):
             results.update(retention(waves, window))
+            flips += flop_changes(waves, window, supply)
     if not asleep:
         raise BenchError(f"{expected_path} has no asleep window")
     if not currents:
@@ -321,11 +350,15 @@ def figures(folder, expected_path, supply):
     results["i_wake_peak_ma"] = max(currents) * 1e3
     results["vdd_droop_mv"] = max(droops) * 1e3
     results["t_rails_ns"] = max(rails) * 1e9
+    results["i_header_peak_ma"] = max(header) * 1e3
+    results["i_pulldown_overlap_ua"] = max(overlap) * 1e6
+    results["flop_changes"] = flips
     if glitches:
         height, width = max(glitches)
         results["q_glitch_mv"] = height * 1e3
         results["q_glitch_ns"] = width * 1e9
-    results["errors"] = errors
+    # A flip-flop that changes with CLK stopped counts as a wrong bit.
+    results["errors"] = errors + flips
     if "t_wake_1_ns" in results:
         results["t_wake_ns"] = results["t_wake_1_ns"]
     return results

@@ -21,11 +21,11 @@ EDGE_NS = 0.1
 FIRST_EDGE_NS = 50.0
 SETTLE_NS = 5.0
 
-# Sleep entered from an active macro, woken 20 us after entry, when VDDP is
-# about half collapsed at ff_hot. The deep sleep that VDDP needs to fall under
-# 50 mV (1.76 s at ss_cold) is left out: in runs of 4 s ngspice flipped the
-# sequencer's flip-flops at tt while CLK was stopped.
+# Sleep entered from an active macro: woken 20 us after entry, with VDDP and
+# VVSS on their way, and again after a deep sleep long enough for VVSS to
+# settle within 10 mV of its level at the cold corners.
 EARLY_SLEEP_NS = 20e3
+DEEP_SLEEP_NS = 300e6
 
 
 @dataclass
@@ -108,7 +108,8 @@ def sleep_entry(period, asleep_ns, label):
 
 def retention_from_active():
     """Deep sleep, wake at 25 MHz straight into a read, then words written while awake
-    and read back after a sleep of 20 us entered from the active macro."""
+    and read back after a sleep of 20 us and after a deep sleep, both entered from the
+    active macro."""
     fast = 40.0
     return [
         idle(fast, sleep=1, reset=0, note="reset held"),
@@ -122,6 +123,11 @@ def retention_from_active():
         write(fast, 127, 0x0FF0),
         *sleep_entry(fast, EARLY_SLEEP_NS, "early"),
         read(fast, 127, "first read after 20 us asleep"),
+        read(fast, 126),
+        write(fast, 126, 0x5A5A),
+        write(fast, 127, 0xA5A5),
+        *sleep_entry(fast, DEEP_SLEEP_NS, "deep"),
+        read(fast, 127, "first read after a deep sleep"),
         read(fast, 126),
         idle(fast),
     ]

@@ -11,13 +11,24 @@
 * ------------------------------------------------------------------------------
 * Periphery header
 * ------------------------------------------------------------------------------
-* Off with VDDP at 0 V, a 5 um pfet_01v8 leaks 423 pA at L=0.15, 1.1 pA at 0.18
-* and 0.02 to 0.04 pA from 0.25 to 0.35 um at tt, 27 C (0.5 to 1.0 pA at ff, 70 C,
-* 1.98 V). L=0.30 sits on that flat part inside the model's 0.25 to 0.5 um bin,
-* away from the bin edge at 0.18 um, and 6 um fingers keep clear of the width
-* edges at 5 and 7 um. 228 um keeps the drop under 5% at every corner with all
-* 16 read bitlines precharging from 0 V at once.
+* Off with VDDP at 0 V, one 6 um finger leaks 603 pA at L=0.15, 1.38 pA at 0.18
+* and 0.04 to 0.11 pA from 0.25 to 0.35 um at tt, 27 C (0.74 to 1.14 pA at ff,
+* 70 C, 1.98 V), from benches/header_leakage.sp. L=0.30 sits on that flat part
+* inside the model's 0.25 to 0.5 um bin, away from the bin edge at 0.18 um, and
+* 6 um fingers keep clear of the width edges at 5 and 7 um. 228 um keeps the
+* drop under 5% at every corner with all 16 read bitlines precharging from 0 V
+* at once.
 XHDR      VDDP header_gate VDD VDD sky130_fd_pr__pfet_01v8 w=6.00 l=0.30 m=38 ad=1.7400 as=1.7400 pd=12.58 ps=12.58
+
+* ------------------------------------------------------------------------------
+* Periphery pull-down
+* ------------------------------------------------------------------------------
+* Holds VDDP at 0 V through every sleep, so that no periphery node floats at
+* mid-rail on leakage alone. Its gate falls with HDR_EN through a driver of its
+* own, well before the slow header gate reaches the header's threshold, so the
+* two overlap only for a fraction of a nanosecond at each edge. L=0.50 keeps
+* its leakage with VDDP up small while awake.
+XPD       VDDP pulldown_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.50 ad=0.2900 as=0.2900 pd=2.58  ps=2.58
 
 * ------------------------------------------------------------------------------
 * Array footer and sleep clamp
@@ -35,6 +46,13 @@ XCLAMP    VVSS VVSS        VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=1.00      ad
 * ss_cold to limit inrush, and both rails still settle within 24 ns of HDR_EN.
 XHDR_P    header_gate HDR_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHDR_N    header_gate HDR_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Pull-down gate driver, always on
+* ------------------------------------------------------------------------------
+* The nFET sits off across VDD through every sleep, so it is drawn long.
+XPDG_P    pulldown_gate HDR_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDG_N    pulldown_gate HDR_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Footer gate driver, always on

@@ -78,6 +78,20 @@ def test_worst_wake_in_either_order(case):
     assert results["t_rails_ns"] == pytest.approx(13.8, abs=0.01)
 
 
+def test_header_and_pulldown_currents_at_wake():
+    results = figures("good")
+    assert results["i_header_peak_ma"] == pytest.approx(1.8, abs=0.01)
+    assert results["i_pulldown_overlap_ua"] == pytest.approx(20.0, abs=0.01)
+    assert results["i_pulldown_awake_pa"] == pytest.approx(5.0, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["wake_first", "wake_second"])
+def test_worst_header_and_overlap_in_either_order(case):
+    results = figures(case)
+    assert results["i_header_peak_ma"] == pytest.approx(4.5, abs=0.01)
+    assert results["i_pulldown_overlap_ua"] == pytest.approx(50.0, abs=0.01)
+
+
 def test_rails_settle_from_hdr_en_rising():
     # VDDP reaches 95% at 11 + 0.95 * 9 ns; VVSS falls under 5% earlier
     assert figures("good")["t_rails_ns"] == pytest.approx(9.05, abs=0.01)
@@ -126,6 +140,25 @@ def test_time_from_entry_to_each_condition():
     assert results["t_vvss_settle_us"] == pytest.approx(200 * math.log(40), abs=1.0)
 
 
+def test_no_flip_flop_changes_while_clk_is_stopped():
+    assert figures("good")["flop_changes"] == 0
+
+
+def test_flip_flop_falling_and_rising_with_clk_stopped_counts_two_errors():
+    results = figures("flop_flips")
+    assert results["flop_changes"] == 2
+    assert results["errors"] == 2
+
+
+def test_missing_flip_flop_vector_fails(tmp_path):
+    for name in ("macro_1.txt", "macro_2.txt", "macro_3.txt"):
+        with open(os.path.join(CASES, "good", name)) as source:
+            text = source.read().replace("v(xseq.n_reset_n)", "v(xseq.other)", 1)
+        (tmp_path / name).write_text(text)
+    with pytest.raises(macro_check.BenchError, match="n_reset_n"):
+        macro_check.figures(str(tmp_path), os.path.join(CASES, "expected.csv"), 1.8)
+
+
 def test_settled_deep_sleep_passes():
     assert macro_check.retention_failures(figures("good")) == []
 
@@ -151,6 +184,7 @@ def test_good_case_passes_as_a_whole(monkeypatch):
     (0.0, 0.3, 0.39, 0.09 * 0.3 / 0.7),     # rising: 0.3, then 0.3 of that
     (1.0, 0.5, 0.25, -0.25),                # falling, halving each step
     (0.3, 0.3, 0.3, 0.0),                   # flat
+    (0.29357, 0.29357, 0.293585, 15e-6),    # flat, then a step under the noise
 ])
 def test_exponential_extrapolation(first, second, third, remaining):
     assert macro_check.settle_remaining(first, second, third) == pytest.approx(remaining, abs=1e-9)
@@ -160,6 +194,7 @@ def test_exponential_extrapolation(first, second, third, remaining):
     (0.0, 0.1, 0.2),                        # straight line, no level
     (0.0, 0.1, 0.3),                        # speeding up
     (0.0, 0.1, 0.05),                       # turned back
+    (0.29357, 0.29357, 0.29367),            # flat, then a step over the noise
 ])
 def test_no_exponential_approach_is_unsettled(first, second, third):
     assert math.isinf(macro_check.settle_remaining(first, second, third))

@@ -40,10 +40,11 @@ def test_expected_words_cover_every_scenario_and_kind():
 
 def test_sleeps_entered_from_an_active_macro():
     rows = {row["label"]: row for row in expected_rows() if row["kind"] == "retention"}
-    assert set(rows) == {"early"}
+    assert set(rows) == {"early", "deep"}
     # Entry edge 2 to the edge on which CLK restarts, 1 ns before SLEEP falls
     lengths = {label: float(row["time_ns"]) - float(row["access_ns"]) + 1.0 for label, row in rows.items()}
     assert lengths["early"] == pytest.approx(macro_parts.EARLY_SLEEP_NS)
+    assert lengths["deep"] == pytest.approx(macro_parts.DEEP_SLEEP_NS)
 
 
 def test_stop_times_are_written_without_an_exponent():
@@ -53,13 +54,13 @@ def test_stop_times_are_written_without_an_exponent():
     assert len(stops) == len(macro_parts.SCENARIOS)
     for stop in stops:
         assert stop.endswith("n") and "e" not in stop.lower()
-    assert float(stops[-1][:-1]) > macro_parts.EARLY_SLEEP_NS
+    assert float(stops[-1][:-1]) > macro_parts.EARLY_SLEEP_NS + macro_parts.DEEP_SLEEP_NS
 
 
 def test_long_sleep_stop_time_keeps_its_scale(tmp_path, monkeypatch):
     # A sleep of seconds gives a stop time past 1e6 ns, where a six-digit
     # format turns to an exponent.
-    monkeypatch.setattr(macro_parts, "EARLY_SLEEP_NS", 4e9)
+    monkeypatch.setattr(macro_parts, "DEEP_SLEEP_NS", 4e9)
     paths = [tmp_path / name for name in ("stimulus.inc", "slice.inc", "expected.csv")]
     macro_parts.write_outputs(*map(str, paths))
     stops = [line.split("=")[1].strip() for line in paths[0].read_text().splitlines()

@@ -12,6 +12,11 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 TIMES_NS = [0, 10, 11, 20, 25, 30, 40, 41, 55, 56, 60, 61, 90, 100]
 SUPPLY = 1.8
 WORDLINES = ("wwl_126", "rwl_126", "wwl_127", "rwl_127")
+FLOPS = ("xseq.n_reset_meta", "xseq.n_reset_n", "xseq.n_step_0_", "xseq.n_power_on",
+         "ready", "acc_en", "clamp", "iso")
+HEADER = "@m.xpsw.xhdr.msky130_fd_pr__pfet_01v8[id]"
+PULLDOWN = "@m.xpsw.xpd.msky130_fd_pr__nfet_01v8[id]"
+LEAKAGE = 5e-12
 
 # Sleep entered from an active macro: entry at 100 us, wake at 1100 us
 RETENTION_TIMES_NS = [step * 10e3 for step in range(121)]
@@ -48,10 +53,11 @@ def write(folder, name, columns, times=TIMES_NS):
             output.write(" ".join(f"{value:.6e}" for value in values) + "\n")
 
 
-def scenario(q_rises, captured, levels=None, inrush=2e-3, droop=0.02, rails_ns=20, pulses=None):
+def scenario(q_rises, captured, levels=None, inrush=2e-3, droop=0.02, rails_ns=20, pulses=None, overlap=20e-6):
     """Q bits rising at the given times, held at fixed levels or pulsed, host flops holding
     the captured word from 60 ns. SLEEP falls at 10 ns, HDR_EN rises at 10.5 ns, VDDP and
-    VVSS ramp from 11 ns to rails_ns, and the supply peaks at 11 ns."""
+    VVSS ramp from 11 ns to rails_ns, and the supply, the header (0.9 of the supply's
+    peak) and the VDDP pull-down peak at 11 ns."""
     levels, pulses = levels or {}, pulses or {}
     current = [-inrush if at == 11 else -1e-3 for at in TIMES_NS]
     columns = {"v(clk)": [0.0] * len(TIMES_NS),
@@ -72,11 +78,16 @@ def scenario(q_rises, captured, levels=None, inrush=2e-3, droop=0.02, rails_ns=2
         columns[f"v(qc_{bit})"] = step(60) if (captured >> bit) & 1 else [0.0] * len(TIMES_NS)
     for name in WORDLINES:
         columns[f"v({name})"] = [levels.get(name, 0.0)] * len(TIMES_NS)
+    for name in FLOPS:
+        columns[f"v({name})"] = [0.0] * len(TIMES_NS)
+    columns[HEADER] = [-0.9 * inrush if at == 11 else -1e-4 for at in TIMES_NS]
+    columns[PULLDOWN] = [overlap if at == 11 else LEAKAGE for at in TIMES_NS]
     return columns
 
 
-def retention(vddp_tau_ns=100e3, vvss_tau_ns=200e3):
-    """Asleep from ENTRY_NS: VDDP decays from the supply and VVSS rises to VVSS_LEVEL."""
+def retention(vddp_tau_ns=100e3, vvss_tau_ns=200e3, flip=None):
+    """Asleep from ENTRY_NS: VDDP decays from the supply and VVSS rises to VVSS_LEVEL.
+    flip names a flip-flop that falls at 500 us and rises again at 600 us."""
     times = RETENTION_TIMES_NS
     after = [max(at - ENTRY_NS, 0.0) for at in times]
     columns = {"v(clk)": [0.0] * len(times),
@@ -88,6 +99,11 @@ def retention(vddp_tau_ns=100e3, vvss_tau_ns=200e3):
                "v(vvss)": [VVSS_LEVEL * (1 - math.exp(-span / vvss_tau_ns)) for span in after]}
     for name in [f"q_{bit}" for bit in range(16)] + [f"qc_{bit}" for bit in range(16)] + list(WORDLINES):
         columns[f"v({name})"] = [0.0] * len(times)
+    for name in FLOPS:
+        flipped = [SUPPLY if not (name == flip and 500e3 <= at < 600e3) else 0.0 for at in times]
+        columns[f"v({name})"] = flipped
+    columns[HEADER] = [-1e-12] * len(times)
+    columns[PULLDOWN] = [1e-12] * len(times)
     return columns
 
 
@@ -110,9 +126,9 @@ def main():
          scenario({}, 0x0001, {"q_5": 0.7, "wwl_127": 0.4}, pulses=glitch))
     case("wake_first",
          scenario({0: 40, 1: 55}, 0x0003, inrush=5e-3, droop=0.05, rails_ns=20),
-         scenario({}, 0x0001, inrush=3e-3, droop=0.03, rails_ns=25, pulses=glitch))
+         scenario({}, 0x0001, inrush=3e-3, droop=0.03, rails_ns=25, pulses=glitch, overlap=50e-6))
     case("wake_second",
-         scenario({0: 40, 1: 55}, 0x0003, inrush=3e-3, droop=0.03, rails_ns=25),
+         scenario({0: 40, 1: 55}, 0x0003, inrush=3e-3, droop=0.03, rails_ns=25, overlap=50e-6),
          scenario({}, 0x0001, inrush=5e-3, droop=0.05, rails_ns=20, pulses=glitch))
     case("rails_late", scenario({0: 40, 1: 55}, 0x0003, rails_ns=40), scenario({}, 0x0001, pulses=glitch))
     case("glitch_first", scenario({0: 40, 1: 55}, 0x0003),
@@ -123,6 +139,8 @@ def main():
          retention(vddp_tau_ns=500e3))
     case("vvss_unsettled", scenario({0: 40, 1: 55}, 0x0003), scenario({}, 0x0001, pulses=glitch),
          retention(vvss_tau_ns=500e3))
+    case("flop_flips", scenario({0: 40, 1: 55}, 0x0003), scenario({}, 0x0001, pulses=glitch),
+         retention(flip="xseq.n_reset_n"))
     case("garbled", scenario({0: 40, 1: 55}, 0x0003), scenario({}, 0x0001, pulses=glitch))
     with open(os.path.join(HERE, "garbled", "macro_2.txt"), "a") as output:
         output.write("1.0e-07 0.0 nan?\n")
