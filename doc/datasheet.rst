@@ -25,8 +25,8 @@ that closes on the next rising edge. A write drives all 16 columns of the row
 through cross-coupled write drivers, so no cell is ever half selected.
 
 The array's sources sit on a virtual ground VVSS and the periphery on a
-switched supply VDDP. In sleep the pFET header lets VDDP collapse and the nMOS
-footer opens, so that a diode-connected nMOS clamps VVSS a few hundred
+switched supply VDDP. In sleep the pFET header turns off, an nMOS pull-down
+holds VDDP at 0 V, and the nMOS footer opens, so that a diode-connected nMOS clamps VVSS a few hundred
 millivolts above VSS. A sequencer on the always-on VDD orders entry and wake,
 clamps every wordline low and isolates every Q output low while VDDP is off.
 
@@ -165,6 +165,43 @@ while isolated.
    * - VDDP and VVSS within 5% of VDD after HDR_EN rises
      - 24.6 ns (ss_cold)
      - macro bench, CI run, transistors
+
+In sleep an nMOS pull-down holds VDDP at 0 V. Its gate is driven from HDR_EN
+by an always-on inverter of its own, so it turns off within a nanosecond of
+HDR_EN rising, well before the slowly slewed header gate reaches the header's
+threshold. The table below gives the deep sleep of 300 ms entered from the
+active macro, from `signoff sim` runs of the macro bench at each corner made
+before the CI run (bitcell extracted, periphery schematic), each the worst of
+the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Quantity
+     - Value
+     - Run and view
+   * - VDDP at the wake
+     - under 0.02 mV
+     - macro bench, transistors
+   * - Entry to VVSS within 10 mV of its level
+     - 42.4 ms (ss_cold)
+     - macro bench, transistors
+   * - VVSS in deep sleep
+     - 75 to 294 mV
+     - macro bench, transistors
+   * - Sequencer flip-flop changes with CLK stopped
+     - 0
+     - macro bench, transistors
+   * - Header peak current at wake
+     - 3.8 mA (ff_hot)
+     - macro bench, transistors
+   * - Pull-down current while the header turns on
+     - 1.5 uA (tt)
+     - macro bench, transistors
+   * - Pull-down leakage awake
+     - 2.8 pA (ff_hot)
+     - macro bench, transistors
 
 5. Results against the specification
 ====================================
@@ -396,14 +433,21 @@ shown below. The 1024-cell point is the bank of a later macro.
 ============
 
 The sequencer is SystemVerilog, synthesised by Yosys onto sky130_fd_sc_hd for
-the transistor benches (`make rtl`). Its Icarus bench compares all six outputs
-with a model of the step table after every CLK edge and every input change,
-through wake from reset, sleep entry, SLEEP falling after each entry edge and
-with CLK stopped, RST_N asserted at every step, and 40,000 fixed-seed random
-cycles. A reset test counts the outputs still unknown once RST_N falls with
-CLK stopped. Slack and routing come from a separate netlist, the one that the
-stock OpenROAD flow synthesises, places and routes on sky130hd, timed alone
-at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate and the routed parasitics.
+the transistor benches (`make rtl`). Its step register keeps the RTL's
+encoding, in which one bit changes a step, through Yosys and through the
+OpenROAD flow, and each netlist holds the RTL's eight flip-flops. The Icarus
+bench compares all six outputs with a model of the step table after every CLK
+edge and every input change, through wake from reset, sleep entry, SLEEP
+falling after each entry edge and with CLK stopped, SLEEP changing 0.5 ns
+before and after edges, RST_N asserted at every step, and 40,000 fixed-seed
+random cycles. An upset bench forces every code of every register across an
+edge with SLEEP high and with SLEEP low, and requires the outputs to reach the
+asleep or awake state within three edges. Both run on the RTL and on the
+Yosys netlist with the kit's cell models, and the flow bench runs them on the
+routed netlist. A reset test counts the outputs still unknown once RST_N falls
+with CLK stopped (RTL). Slack and routing come from the routed netlist, timed
+alone at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate and the routed
+parasitics.
 
 .. list-table::
    :header-rows: 1
@@ -412,23 +456,42 @@ at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate and the routed parasitics.
    * - Quantity
      - Value
      - Run and view
-   * - Bench failures, about 91,000 checks
+   * - Bench and upset failures
      - 0
-     - CI run, RTL
+     - CI run, RTL and Yosys netlist
    * - Outputs unknown after reset
      - 0
      - CI run, RTL
-   * - Routing DRC and antenna violations
+   * - Routing violations and routed-netlist bench failures
      - 0
      - CI run, routed flow netlist
    * - Worst slack at ss_100C_1v60 (hold)
-     - 0.627 ns
-     - CI run, routed flow netlist
+     - 0.624 ns
+     - flow bench run at tt, routed flow netlist
    * - Worst slack at ff_n40C_1v95 (hold)
-     - 0.157 ns
-     - CI run, routed flow netlist
+     - 0.155 ns
+     - flow bench run at tt, routed flow netlist
 
 Setup slack is above 25 ns at both corners against the 40 ns period.
+
+SLEEP is timed against CLK as an input delay of 0.2 to 4.0 ns after the
+rising edge. The table below gives SLEEP's own slack from the routed netlist
+(flow bench run in this worktree before the CI run). SLEEP must not change
+from 1.81 ns to 0.25 ns before a rising edge of CLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - SLEEP setup slack
+     - SLEEP hold slack
+   * - ss_100C_1v60
+     - 34.19 ns (1.81 ns before the edge)
+     - 1.08 ns (0.88 ns before the edge)
+   * - ff_n40C_1v95
+     - 35.33 ns (0.67 ns before the edge)
+     - 0.45 ns (0.25 ns before the edge)
 
 9. Layout
 =========
@@ -450,13 +513,9 @@ The items below are open.
 
 - The periphery is not drawn. Every figure except the bitcell's and the
   tile's comes from schematics with estimated wire loads.
-- A sleep entered from the active macro is simulated for 20 us. The deep
-  sleep that collapses VDDP under 50 mV (1.76 s at ss_cold) woke with no bit
-  wrong in scratch runs at ss_cold, ff_hot and fs_hot, but is not in the
-  bench, because ngspice flipped the sequencer's flip-flops at tt in such
-  runs.
 - Noise is not simulated in transient. The hold margin is a static margin
   with mismatch.
-- The sequencer's figures in section 8 come from RTL simulation and from the
-  flow's netlist. Its Yosys netlist is simulated only inside the transistor
-  benches.
+- The input-latch race is not given as a margin, the read energy is taken on
+  a row change that toggles one predecode pair, and Q still pulses high on a
+  read of 0 (design review, section 4).
+- The cell is 15.88 um2 and not yet compacted.

@@ -106,3 +106,27 @@ not remove it. A 1 TOhm shunt on every node (ngspice's rshunt) flipped the
 sequencer at ff_hot and fs_hot as well and left 10 wrong bits at ss_cold, and
 it also pulled VVSS down by 100 mV at ss_cold, so it is no cure in any case. The committed bench
 wakes 20 us after entry, and the deep sleep stays on the pending list.
+
+9. Every stored 1 lost in the wake from reset
+=============================================
+
+With the VDDP pull-down in place, the macro bench's second run read row 127
+as 0000 in place of AAAA twice at tt, 8 bits each, while the sequencer woke
+in order and the deep sleep of 300 ms woke with no bit wrong. These are the
+16 wrong bits of the earlier scratch copy with a pull-down. Scratch decks of
+that run's first 420 ns, saving the cell nodes, showed every cell that held
+a 1 (rows 126 and 127) flip in one accepted time step of 0.66 ns at
+183.5 ns, while VDDP rose through 0.5 to 0.7 V, with WWL at 0 V, both write
+bitlines under 30 mV and VVSS at 3 mV. Q went from 1.80 V to 0.05 V and QB
+from 0 V to 1.30 V in that one step, and nothing that drives the core moved.
+
+The flip follows gmin and nothing else that was tried. With the run's gmin of
+1e-18 S and of 1e-17 S the cells flipped in the same step, with 1e-16 S and
+1e-15 S they did not. A maximum step of 1 us in place of 10 ms and a print
+step of 0.1 ns in place of 1 ns left the flip where it was, and only a
+maximum step of 0.1 ns, which a sleep of 300 ms cannot afford, removed it at
+1e-18 S. A conductance of 1e-16 S carries 0.2 fA at 1.8 V, which cannot hold
+a powered latch, so the flip is taken as the solver's: with conductances 14
+orders of magnitude apart the accepted Newton solution of that step is not
+the circuit's. The second run now uses gmin 1e-16 S, as the sleep and hold
+benches do, where a ten-fold cut moves the sleep current by under 0.5%.

@@ -233,7 +233,7 @@ the last column says.
        drawn at L = 0.35 um, where a 1 um pfet_01v8 leaks under 2 pA at ff,
        70 C, 1.98 V against 32 nA at L = 0.15 um. The Q rise through it is
        not on the access path, because the read of 0 sets the access time.
-     - Sleep bench at every corner, and ``make sleep-curve`` (section 4).
+     - Sleep bench at every corner, and ``make sleep-curve`` (section 5).
        The NORs now draw 0.008 nA at ff, 70 C, 1.8 V.
    * - R6
      - The trip probe slewed RBL at 30 to 53 mV/ns, so the trip read about
@@ -286,7 +286,132 @@ the last column says.
      - Macro bench (row read_energy), which also prints q_glitch_mv and
        q_glitch_ns for a read of 0 after a read of 0.
 
-4. Runs outside CI
+4. Review of the second landing
+===============================
+
+The second landing was read again as netlists, layout and waveforms, its
+benches were rerun at untried crossings, and its covering cases were rerun in
+copies with the guarding mechanism removed. The findings and what has been
+built for each so far are below. Findings S4, S5, S6 and S9 are not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S1
+     - Yosys and the flow re-encoded the sequencer's step register one-hot.
+       With SLEEP rising inside the setup and hold window of the edge that
+       leaves AWAKE, the step flip-flops could land on all-zero, which holds
+       READY and both switches on with SLEEP high.
+     - serious
+     - The step register carries ``fsm_encoding = "none"``, which both Yosys
+       and the flow's synthesis keep. Each netlist holds the RTL's eight
+       flip-flops (CLAMP shares step[1]'s).
+     - Sequencer bench on the RTL and on the Yosys netlist
+       (sequencer_sim.failures), and on the routed flow netlist
+       (counted in sequencer_flow.violations), with the kit's cell models.
+       An upset bench forces every code of every register across an edge
+       with SLEEP high and low and fails a code that keeps READY high with
+       SLEEP high. SLEEP changes 0.5 ns before and after edges. The planted
+       fault step_encoding_dropped brings the re-encoding back; on a scratch
+       copy it gave 579 failures (11 flip-flops, the all-zero one-hot code
+       holding READY high) in both benches.
+   * - S2
+     - VDDP was left to decay on leakage in sleep, and the long sleeps
+       failed numerically.
+     - serious
+     - An nMOS pull-down (1 um by 0.5 um) holds VDDP at 0 V while HDR_EN is
+       low. Its gate has a driver of its own from HDR_EN, so it is off before
+       the slowly slewed header gate reaches the header's threshold. The
+       macro bench's second run sleeps 300 ms from the active macro, checks
+       that VDDP is under 50 mV and VVSS within 10 mV of its level at the
+       wake, reads every word written before, and counts every state change
+       of the sequencer's flip-flops while CLK is stopped into macro.errors.
+       It prints the pull-down's leakage awake and its overlap current at
+       wake. The 16 wrong bits of the earlier copy were every stored 1
+       flipped by the solver in one step of the wake ramp at gmin 1e-18
+       (design failures, section 9); the run now uses gmin 1e-16.
+     - Macro bench, second run, every corner; retention_deep has left the
+       pending list. In ``signoff sim`` runs at the five corners VDDP was
+       under 1 mV at the deep wake, VVSS settled within 10 mV of its level
+       2.2 to 42.4 ms after entry, and no flip-flop changed. A scratch copy
+       at tt with the pull-down removed failed: VDDP took 17 ms to fall under
+       50 mV, one sequencer flip-flop changed state with CLK stopped, and one
+       bit was read wrong (macro.errors 2).
+   * - S3
+     - The column bench never read a 1 right after a 0 on the same bitline,
+       so the planted long-channel precharge raised the column's margin.
+     - serious
+     - The victim reads 0 from row 126 and then 1 from row 127 on the next
+       cycle, in both background patterns, and the bench prints the
+       precharge time to 90% of VDDP.
+     - Column bench (read_one_margin, read_access). With the planted
+       precharge at L = 1 um on a scratch copy the margin at ff_hot,
+       1.62 V fell from 616.0 to 456.5 mV and the precharge took 19.25 ns
+       against 2.73 ns, but no column row failed at a corner where it is
+       judged: at ss_cold and sf_cold the precharge took 47.5 and 46.7 ns,
+       yet the bitline still started the read of 1 at 1129 mV against an
+       800 mV trip. The model agreement row still catches it (46.0 mV
+       against 30 mV).
+   * - S4
+     - The input-latch race check cannot fail, since the race is 0.63 ns
+       away even with no address latch.
+     - serious
+     - Not built yet: a short decoder bench that prints the race margin
+       with and without the LAT gating, and the cause of the stored bit
+       that flipped during the wake ramp with the gating removed.
+     - None yet.
+   * - S5
+     - The bitcell, 15.88 um2, is as large as a standard-cell latch.
+     - serious (cost)
+     - Not built yet: tap columns, side-by-side gate contacts and wordlines
+       over the read port.
+     - None yet.
+   * - S6
+     - Read energy was taken on the cheapest row change.
+     - minor
+     - Not built yet.
+     - None yet.
+   * - S7
+     - The sleep bench stored 0 in every cell.
+     - minor
+     - The sleep bench runs the array storing 0 and storing 1 and takes the
+       worse, with the parts of that run.
+     - Sleep bench, every corner. On scratch copies with one pull-up of the
+       lumped cells shortened, the bench picked storing 0 or storing 1 as
+       the leaky side in both orders (16.3 nA either way against 0.319 nA).
+   * - S8
+     - The hold bench took VVSS from whichever operating point the solver
+       found.
+     - minor
+     - VVSS starts at 0 V and settles by transient for 200 ms before the
+       margin ramps. A VVSS still moving by 1 mV over the last 20 ms gives
+       no margin, so the row fails.
+     - Hold bench, every corner. With the settle cut to 1 ms on a scratch
+       copy at sf_cold VVSS still drifted 2.3 to 7.4 mV and no sample gave a
+       margin. The spread of VVSS between samples comes from the one
+       mismatch draw that the lumped cells share.
+   * - S9
+     - Q has no output buffer and every read of 0 drives Q high and back.
+     - minor
+     - Not built yet.
+     - None yet.
+   * - S10
+     - The header sweep existed only as numbers in a comment, at 5 um, and
+       inrush was measured behind the supply's RLC.
+     - minor
+     - ``benches/header_leakage.sp`` sweeps one 6 um finger over L, run by
+       ``make header-leakage``. The macro bench prints the header's own
+       peak current at wake beside the supply's.
+     - ``make header-leakage`` (tt, 27 C and ff, 70 C, 1.98 V), macro bench.
+
+5. Runs outside CI
 ==================
 
 The make targets below run the benches at conditions outside the locked

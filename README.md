@@ -139,29 +139,49 @@ Every row is met. The stretch row is judged at ff_hot at its own supply of
 1024 cells, the bank of a later macro. In the same run the tile's
 configuration, `signoff run signoff/tile.toml`, passed DRC, LVS and its row
 tile_function (no bit wrong in the extracted 8 by 8 tile at all five corners),
-and each of the four planted faults was caught: the Q latch's pull-up on VDD
+and each of the planted faults was caught: the Q latch's pull-up on VDD
 in place of VDDP (sleep_current), a long-channel precharge device
 (model_agreement), the footer enable waiting for CLK (sequencer_bench), and a
-missing contact in the tile (LVS).
+missing contact in the tile (LVS). A fifth fault, the sequencer's step
+register re-encoded by synthesis (sequencer_bench), was added after that run.
 
-The macro bench's second run entered sleep from the active macro and woke 20
-us later with no bit wrong at every corner. VDDP was then 481 mV at ff_hot and
-621 mV at fs_hot, about half collapsed, and 1.62 V to 1.71 V at the other
-corners. The deep sleep in which VDDP falls under 50 mV is not in the bench
-and stays on the pending list (`doc/design_failures.rst`, sections 7 and 8).
-With VDD fed through 5 Ohm and 2 nH with 100 pF of decoupling, the wake drew
-at most 4.6 mA and drooped VDD by 24 mV (ff_hot), and the rails settled within
-24.6 ns of HDR_EN rising (ss_cold), within 5% of VDD. While isolated, Q stayed under 16.3 mV and
-the wordlines under 0.1 mV.
+The macro bench's second run enters sleep from the active macro twice, wakes
+20 us and then 300 ms after entry, and reads back every word written before.
+An nMOS pull-down in the power switch holds VDDP at 0 V while the header is
+off, so VDDP is under 1 mV within a microsecond of entry. In `signoff sim`
+runs of the macro bench at each corner made before the CI run (schematic,
+bitcell extracted), VVSS settled within 10 mV of its level 21.7 ms after entry
+at tt and 42.4 ms at ss_cold (the slowest), between 264 mV (sf_cold) and
+294 mV (ss_cold) at four corners and at 75 mV at fs_hot. No bit
+was wrong, and no sequencer flip-flop changed state while CLK was stopped. The
+bench counts such changes into macro.errors. In a scratch copy at tt with the
+pull-down removed, VDDP took 17 ms to fall under 50 mV, one sequencer
+flip-flop changed state with CLK stopped and one bit was read wrong, so the
+bench failed. The pull-down leaked at most 2.8 pA awake (ff_hot) and carried
+at most 1.5 uA while the header turned on (tt). With VDD fed through 5 Ohm and
+2 nH with 100 pF of decoupling, the wake drew at most 4.6 mA from the supply
+and drooped VDD by 24 mV (ff_hot), the header itself carrying at most 3.8 mA,
+and the rails settled within 24.6 ns of HDR_EN rising at ss_cold, within 5%
+of VDD. While
+isolated, Q stayed under 17.4 mV and the wordlines under 0.1 mV. The long
+sleep needs gmin of at least 1e-16 S, because at lower values ngspice flipped
+every stored 1 in one time step of the wake ramp (`doc/design_failures.rst`,
+section 9).
 
 The sequencer's Icarus bench (`benches/sequencer_sim.py`) compares all six
 outputs with a model of the step table after every CLK edge and every input
 change. It runs wake from reset, sleep entry, SLEEP falling after each entry
-edge and with CLK stopped, RST_N asserted at every step, and 40,000
-fixed-seed random cycles. Its reset test counts the outputs still unknown
-once RST_N falls with CLK stopped. The flow bench (`benches/sequencer_flow.py`)
-runs the stock OpenROAD flow on sky130hd in about 1.5 minutes and times the
-routed design alone at each corner with a 5% derate.
+edge and with CLK stopped, SLEEP changing 0.5 ns before and after edges, RST_N
+asserted at every step, and 40,000 fixed-seed random cycles. An upset bench
+forces every code of every register across an edge with SLEEP high and low.
+Both run on the RTL and on the Yosys netlist with the kit's cell models, and
+each netlist must hold the RTL's eight flip-flops, because the step register
+keeps the RTL's encoding, in which one bit changes a step, through synthesis.
+The reset test counts the outputs still unknown once RST_N falls with CLK
+stopped. The flow bench (`benches/sequencer_flow.py`) runs the stock OpenROAD
+flow on sky130hd in about 1.5 minutes, runs the same benches on the routed
+netlist, and times it alone at each corner with a 5% derate. SLEEP must not
+change from 1.81 ns to 0.25 ns before a rising edge of CLK.
 
 The datasheet, `doc/datasheet.rst`, gives these figures with the sleep and
 wake sequence, the model's equations and its curves.
@@ -213,7 +233,7 @@ included: `make crossings` (each bench at the crossings of the supply and
 temperature ranges), `make sleep-curve` (sleep current over temperature at
 tt, ss and ff), `make hold-spread` (100 hold-margin samples at sf_cold) and
 `make margin-curve` (model and transistor column over supply and temperature
-at tt, ss and ff). Their results are summarised in section 4 of
+at tt, ss and ff). Their results are summarised in section 5 of
 `doc/design_review.rst`. `make datasheet` draws the datasheet's curves from
 those tables and from one macro run at tt; it installs matplotlib if it is
 missing.
