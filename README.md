@@ -189,22 +189,28 @@ wake sequence, the model's equations and its curves.
 ## 5. Sleep current
 
 The sleep bench meters the supply by part, with gmin low enough that a
-ten-fold cut moves the total by under 1%. The table below gives the parts at
-tt, 1.8 V, 27 C, from the same run (schematic, one cell extracted).
+ten-fold cut moves the total by under 1%. It runs the array storing 0 and
+storing 1 and takes the worse, as the specification defines the figure. The
+table below gives the parts of the worse run at tt, 1.8 V, 27 C, from a
+`signoff sim` run of the sleep bench made before the CI run (schematic, one
+cell extracted), with the sequencer's Yosys netlist that keeps the RTL's step
+encoding and the VDDP pull-down in place.
 
 | Part                                   | nA     |
 |----------------------------------------|--------|
-| array, 2048 cells without the MR4 path | 0.165  |
+| array, 2048 cells without the MR4 path | 0.168  |
 | MR4 path of the read ports             | 0.028  |
 | isolation NORs                         | 0.001  |
-| sequencer                              | 0.122  |
+| sequencer                              | 0.096  |
 | power switch                           | 0.003  |
 | host pins held high                    | 0.000  |
-| total                                  | 0.319  |
+| total                                  | 0.296  |
 
-VVSS sat at 283 mV and VDDP at 3 mV. Over temperature at 1.8 V the total
-rises to 3.2 nA at tt, 1.4 nA at ss and 12.7 nA at ff at 70 C
-(`make sleep-curve`, table `doc/sleep_curve.csv`).
+Storing 0 and storing 1 differ by under 0.1%, because the core is symmetric
+and the read port is dead with VDDP at 0 V. VVSS sat at 283 mV and VDDP under
+1 uV. Over temperature at 1.8 V, before the pull-down and the new sequencer
+netlist, the total rose to 3.2 nA at tt, 1.4 nA at ss and 12.7 nA at ff at
+70 C (`make sleep-curve`, table `doc/sleep_curve.csv`, not rerun since).
 
 ## 6. Tools and commands
 
@@ -233,7 +239,8 @@ included: `make crossings` (each bench at the crossings of the supply and
 temperature ranges), `make sleep-curve` (sleep current over temperature at
 tt, ss and ff), `make hold-spread` (100 hold-margin samples at sf_cold) and
 `make margin-curve` (model and transistor column over supply and temperature
-at tt, ss and ff). Their results are summarised in section 5 of
+at tt, ss and ff), and `make header-leakage` (one header finger's leakage
+against channel length). Their results are summarised in section 5 of
 `doc/design_review.rst`. `make datasheet` draws the datasheet's curves from
 those tables and from one macro run at tt; it installs matplotlib if it is
 missing.
