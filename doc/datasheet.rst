@@ -98,7 +98,7 @@ and come from the sign-off run named in section 5 (the CI run).
      - Value
      - Run and view
    * - Wordline rise to Q, slower of a read of 1 and of 0
-     - 2.83 ns (ss_cold)
+     - 2.99 ns (ss_cold)
      - column bench, CI run, transistors
    * - Q pulse on a read of 0 after a read of 0 (tt)
      - 1786 mV for 2.09 ns
@@ -143,7 +143,7 @@ bench, bitcell extracted, periphery schematic, run by `make datasheet`).
 
 The wake figures of the CI run are given in the table below, each the worst
 of the five corners, with VDD fed through 5 Ohm and 2 nH and decoupled by
-100 pF. In the same runs Q stayed under 16.3 mV and the wordlines under 0.1 mV
+100 pF. In the same runs Q stayed under 20.6 mV and the wordlines under 0.1 mV
 while isolated.
 
 .. list-table::
@@ -154,7 +154,7 @@ while isolated.
      - Value
      - Run and view
    * - SLEEP falling to the first correct Q at 10 MHz
-     - 153.6 ns (ss_cold)
+     - 153.2 ns (ss_cold)
      - macro bench, CI run, transistors
    * - Peak supply current at wake
      - 4.6 mA (ff_hot)
@@ -165,14 +165,16 @@ while isolated.
    * - VDDP and VVSS within 5% of VDD after HDR_EN rises
      - 24.6 ns (ss_cold)
      - macro bench, CI run, transistors
+   * - Header's own peak current at wake
+     - 3.8 mA (ff_hot)
+     - macro bench, CI run, transistors
 
 In sleep an nMOS pull-down holds VDDP at 0 V. Its gate is driven from HDR_EN
 by an always-on inverter of its own, so it turns off within a nanosecond of
 HDR_EN rising, well before the slowly slewed header gate reaches the header's
 threshold. The table below gives the deep sleep of 300 ms entered from the
-active macro, from `signoff sim` runs of the macro bench at each corner made
-before the CI run (bitcell extracted, periphery schematic), each the worst of
-the five corners.
+active macro, from the CI run of section 5 (bitcell extracted, periphery
+schematic), each the worst of the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -185,16 +187,13 @@ the five corners.
      - under 0.02 mV
      - macro bench, transistors
    * - Entry to VVSS within 10 mV of its level
-     - 42.4 ms (ss_cold)
+     - 42.5 ms (ss_cold)
      - macro bench, transistors
    * - VVSS in deep sleep
      - 75 to 294 mV
      - macro bench, transistors
    * - Sequencer flip-flop changes with CLK stopped
      - 0
-     - macro bench, transistors
-   * - Header peak current at wake
-     - 3.8 mA (ff_hot)
      - macro bench, transistors
    * - Pull-down current while the header turns on
      - 1.5 uA (tt)
@@ -208,7 +207,7 @@ the five corners.
 
 The table gives every row of the specification with its figure. The figures
 come from `signoff run signoff/becwell.toml` run by `.ci/run` in a clean clone
-of commit f764714 on 2026-12-24, which ended SIGNOFF PASS. The corners
+of commit ab979ed on 2026-12-24, which ended SIGNOFF PASS. The corners
 are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ff_hot (1.98 V, 70 C), sf_cold
 (1.62 V, 0 C) and fs_hot (1.62 V, 70 C). The transistor rows simulate the
 bitcell as extracted from its layout and the column's wire loads from the
@@ -238,7 +237,7 @@ violations, and minima for margins and slack.
    * - read_access
      - column.t_access_ns
      - 10 ns
-     - 2.83 ns (ss_cold)
+     - 2.99 ns (ss_cold)
      - transistors
    * - read_one_margin
      - column.read1_margin_mv
@@ -248,37 +247,37 @@ violations, and minima for margins and slack.
    * - read_one_margin_mismatch
      - column.read1_margin_mv
      - 300 mV
-     - 593 mV (ff_hot, 1.62 V, sample 1 of 10)
+     - 601 mV (ff_hot, 1.62 V, sample 8 of 10)
      - transistors
    * - retention_hnm
      - hold.hnm_mv
      - 120 mV
-     - 395 mV (sf_cold, sample 19 of 20)
+     - 386 mV (sf_cold, sample 10 of 20)
      - transistors
    * - sleep_current
      - sleep.i_sleep_na
      - 150 nA
-     - 0.319 nA (tt)
+     - 0.296 nA (tt)
      - transistors
    * - wake_time
      - macro.t_wake_ns
      - 200 ns
-     - 153.6 ns (ss_cold)
+     - 153.2 ns (ss_cold)
      - transistors
    * - read_energy
      - macro.read_energy_pj
      - 20 pJ
-     - 13.9 pJ (tt)
+     - 14.0 pJ (tt)
      - transistors
    * - clamp_settled
      - sleep.drift_mv
      - 5 mV
-     - 0.112 mV (sf_cold)
+     - 0.0052 mV (ss_cold)
      - transistors
    * - model_agreement
      - model.read1_error_mv
      - 30 mV
-     - 3.05 mV (ff_hot, 1.98 V)
+     - 2.82 mV (ff_hot, 1.98 V)
      - model and transistors
    * - read_one_margin_512 (stretch)
      - model.read1_margin_512_mv
@@ -289,7 +288,7 @@ violations, and minima for margins and slack.
      - sequencer_sim.failures
      - 0
      - 0
-     - RTL
+     - RTL and Yosys netlist
    * - sequencer_reset
      - sequencer_sim.unknown_outputs
      - 0
@@ -303,23 +302,24 @@ violations, and minima for margins and slack.
    * - sequencer_slack_slow
      - sequencer_flow.slack_slow_ns
      - 0 ns
-     - 0.627 ns (hold)
+     - 0.624 ns (hold)
      - routed flow netlist
    * - sequencer_slack_fast
      - sequencer_flow.slack_fast_ns
      - 0 ns
-     - 0.157 ns (hold)
+     - 0.155 ns (hold)
      - routed flow netlist
 
 Every row is met. At 1.62 V the model gives 612 mV with 512 cells per
 bitline. The tile's configuration passed DRC, LVS and tile_function in the
-same run, and each of the four planted faults was caught.
+same run, and each of the five planted faults was caught.
 
 6. Sleep current
 ================
 
-The sleep bench holds the whole slice asleep with CLK stopped for 200 ms and
-meters the supply by part, with gmin low enough that a ten-fold cut moves the
+The sleep bench holds the whole slice asleep with CLK stopped for 200 ms, once
+with the array storing 0 and once storing 1, takes the worse and meters the
+supply by part, with gmin low enough that a ten-fold cut moves the
 total by under 1%. The parts at tt, 1.8 V, 27 C are given below (CI run,
 bitcell extracted, periphery schematic).
 
@@ -330,22 +330,24 @@ bitcell extracted, periphery schematic).
    * - Part
      - nA
    * - Array, 2048 cells without the MR4 path
-     - 0.165
+     - 0.168
    * - MR4 path of the read ports
      - 0.028
    * - Isolation NORs
      - 0.001
    * - Sequencer
-     - 0.122
+     - 0.096
    * - Power switch
      - 0.003
    * - Host pins held high
      - 0.000
    * - Total
-     - 0.319
+     - 0.296
 
-VVSS settles at 283 mV and VDDP at 3 mV. At 70 C the total is 3.2 nA at tt,
-1.4 nA at ss and 12.7 nA at ff.
+The two stored values differ by under 0.1%. VVSS settles at 283 mV and VDDP,
+held by its pull-down, under 1 uV. Before the pull-down and the present
+sequencer netlist the total at 70 C was 3.2 nA at tt, 1.4 nA at ss and
+12.7 nA at ff; the sweep below has not been rerun since.
 
 The current over temperature at 1.8 V is shown below for tt, ss and ff (`make
 sleep-curve`, table `doc/sleep_curve.csv`, run on 2026-12-24).
@@ -467,16 +469,16 @@ parasitics.
      - CI run, routed flow netlist
    * - Worst slack at ss_100C_1v60 (hold)
      - 0.624 ns
-     - flow bench run at tt, routed flow netlist
+     - CI run, routed flow netlist
    * - Worst slack at ff_n40C_1v95 (hold)
      - 0.155 ns
-     - flow bench run at tt, routed flow netlist
+     - CI run, routed flow netlist
 
 Setup slack is above 25 ns at both corners against the 40 ns period.
 
 SLEEP is timed against CLK as an input delay of 0.2 to 4.0 ns after the
 rising edge. The table below gives SLEEP's own slack from the routed netlist
-(flow bench run in this worktree before the CI run). SLEEP must not change
+(flow bench, `signoff sim` run before the CI run). SLEEP must not change
 from 1.81 ns to 0.25 ns before a rising edge of CLK.
 
 .. list-table::

@@ -103,38 +103,42 @@ column's total over the tile's 8 rows, divided by 8).
 
 The table below gives the specification's rows with their figures, from
 `signoff run signoff/becwell.toml` run by `.ci/run` in a clean clone of commit
-f764714 on 2026-12-24, which ended SIGNOFF PASS (the run took 1456 s). The
+ab979ed on 2026-12-24, which ended SIGNOFF PASS (the whole of `.ci/run`
+took 1352 s). The
 transistor rows simulate bitcell10t as the netlist extracted from its layout,
 with the column bench's bitline and wordline wire loads taken from the
 extracted tile, while the other blocks are simulated from their schematics
 with estimated wire loads. The model rows compare the Python model with the
 same transistor column. The sequencer's bench and reset test are Icarus runs
-of the RTL, and its slack and violations come from the netlist that the stock
-OpenROAD flow synthesises, places and routes (the transistor benches simulate
-the Yosys netlist of `make rtl` instead). Limits are maxima for errors, time,
+of the RTL and of the Yosys netlist, and its slack and violations come from
+the netlist that the stock OpenROAD flow synthesises, places and routes, on
+which the flow bench also runs the sequencer bench (the transistor benches
+simulate the Yosys netlist of `make rtl`). Limits are maxima for errors, time,
 current, energy, drift and violations, and minima for margins and slack.
 
 | Row                      | Figure                        | Limit    | Worst of the row                 | View      |
 |--------------------------|-------------------------------|----------|----------------------------------|-----------|
 | function_typical         | macro.errors                  | 0 bits   | 0 (tt)                           | transistors |
 | function                 | macro.errors                  | 0 bits   | 0 (all five corners)             | transistors |
-| read_access              | column.t_access_ns            | 10 ns    | 2.83 (ss_cold; 1.02 at ff_hot)   | transistors |
+| read_access              | column.t_access_ns            | 10 ns    | 2.99 (ss_cold; 0.97 at ff_hot)   | transistors |
 | read_one_margin          | column.read1_margin_mv        | 300 mV   | 616 (ff_hot, 1.62 V)             | transistors |
-| read_one_margin_mismatch | column.read1_margin_mv        | 300 mV   | 593 (ff_hot, 1.62 V, sample 1)   | transistors |
-| retention_hnm            | hold.hnm_mv                   | 120 mV   | 395 (sf_cold, sample 19)         | transistors |
-| sleep_current            | sleep.i_sleep_na              | 150 nA   | 0.319 (tt)                       | transistors |
-| wake_time                | macro.t_wake_ns               | 200 ns   | 153.6 (ss_cold)                  | transistors |
-| read_energy              | macro.read_energy_pj          | 20 pJ    | 13.9 (tt)                        | transistors |
-| clamp_settled            | sleep.drift_mv                | 5 mV     | 0.112 (sf_cold)                  | transistors |
-| model_agreement          | model.read1_error_mv          | 30 mV    | 3.05 (ff_hot, 1.98 V; 0.85 at 1.62 V) | model and transistors |
+| read_one_margin_mismatch | column.read1_margin_mv        | 300 mV   | 601 (ff_hot, 1.62 V, sample 8)   | transistors |
+| retention_hnm            | hold.hnm_mv                   | 120 mV   | 386 (sf_cold, sample 10)         | transistors |
+| sleep_current            | sleep.i_sleep_na              | 150 nA   | 0.296 (tt)                       | transistors |
+| wake_time                | macro.t_wake_ns               | 200 ns   | 153.2 (ss_cold)                  | transistors |
+| read_energy              | macro.read_energy_pj          | 20 pJ    | 14.0 (tt)                        | transistors |
+| clamp_settled            | sleep.drift_mv                | 5 mV     | 0.0052 (ss_cold)                 | transistors |
+| model_agreement          | model.read1_error_mv          | 30 mV    | 2.82 (ff_hot, 1.98 V; 0.67 at 1.62 V) | model and transistors |
 | read_one_margin_512 (stretch) | model.read1_margin_512_mv | 100 mV  | 696 (ff_hot, 1.98 V)             | model     |
-| sequencer_bench          | sequencer_sim.failures        | 0        | 0                                | RTL       |
+| sequencer_bench          | sequencer_sim.failures        | 0        | 0                                | RTL and Yosys netlist |
 | sequencer_reset          | sequencer_sim.unknown_outputs | 0        | 0                                | RTL       |
 | sequencer_routed         | sequencer_flow.violations     | 0        | 0                                | routed flow netlist |
-| sequencer_slack_slow     | sequencer_flow.slack_slow_ns  | 0 ns     | 0.627 (hold, ss_100C_1v60)       | routed flow netlist |
-| sequencer_slack_fast     | sequencer_flow.slack_fast_ns  | 0 ns     | 0.157 (hold, ff_n40C_1v95)       | routed flow netlist |
+| sequencer_slack_slow     | sequencer_flow.slack_slow_ns  | 0 ns     | 0.624 (hold, ss_100C_1v60)       | routed flow netlist |
+| sequencer_slack_fast     | sequencer_flow.slack_fast_ns  | 0 ns     | 0.155 (hold, ff_n40C_1v95)       | routed flow netlist |
 
-Every row is met. The stretch row is judged at ff_hot at its own supply of
+Every row is met. The column bench's victim reads 0 from row 126 and then 1
+from row 127 on the next cycle, in both background patterns, so the read of 1
+starts from the precharge after a discharge. The stretch row is judged at ff_hot at its own supply of
 1.98 V. At 1.62 V the model gives 612 mV with 512 cells, and 466 mV with
 1024 cells, the bank of a later macro. In the same run the tile's
 configuration, `signoff run signoff/tile.toml`, passed DRC, LVS and its row
@@ -142,16 +146,15 @@ tile_function (no bit wrong in the extracted 8 by 8 tile at all five corners),
 and each of the planted faults was caught: the Q latch's pull-up on VDD
 in place of VDDP (sleep_current), a long-channel precharge device
 (model_agreement), the footer enable waiting for CLK (sequencer_bench), and a
-missing contact in the tile (LVS). A fifth fault, the sequencer's step
-register re-encoded by synthesis (sequencer_bench), was added after that run.
+missing contact in the tile (LVS), and the sequencer's step register
+re-encoded by synthesis (sequencer_bench).
 
 The macro bench's second run enters sleep from the active macro twice, wakes
 20 us and then 300 ms after entry, and reads back every word written before.
 An nMOS pull-down in the power switch holds VDDP at 0 V while the header is
-off, so VDDP is under 1 mV within a microsecond of entry. In `signoff sim`
-runs of the macro bench at each corner made before the CI run (schematic,
-bitcell extracted), VVSS settled within 10 mV of its level 21.7 ms after entry
-at tt and 42.4 ms at ss_cold (the slowest), between 264 mV (sf_cold) and
+off, so VDDP is under 1 mV within a microsecond of entry. In the same CI run
+VVSS settled within 10 mV of its level 22.4 ms after entry at tt and 42.5 ms
+at ss_cold (the slowest), between 264 mV (sf_cold) and
 294 mV (ss_cold) at four corners and at 75 mV at fs_hot. No bit
 was wrong, and no sequencer flip-flop changed state while CLK was stopped. The
 bench counts such changes into macro.errors. In a scratch copy at tt with the
@@ -163,7 +166,7 @@ at most 1.5 uA while the header turned on (tt). With VDD fed through 5 Ohm and
 and drooped VDD by 24 mV (ff_hot), the header itself carrying at most 3.8 mA,
 and the rails settled within 24.6 ns of HDR_EN rising at ss_cold, within 5%
 of VDD. While
-isolated, Q stayed under 17.4 mV and the wordlines under 0.1 mV. The long
+isolated, Q stayed under 20.6 mV and the wordlines under 0.1 mV. The long
 sleep needs gmin of at least 1e-16 S, because at lower values ngspice flipped
 every stored 1 in one time step of the wake ramp (`doc/design_failures.rst`,
 section 9).
@@ -192,8 +195,7 @@ The sleep bench meters the supply by part, with gmin low enough that a
 ten-fold cut moves the total by under 1%. It runs the array storing 0 and
 storing 1 and takes the worse, as the specification defines the figure. The
 table below gives the parts of the worse run at tt, 1.8 V, 27 C, from a
-`signoff sim` run of the sleep bench made before the CI run (schematic, one
-cell extracted), with the sequencer's Yosys netlist that keeps the RTL's step
+the same CI run (schematic, one cell extracted), with the sequencer's Yosys netlist that keeps the RTL's step
 encoding and the VDDP pull-down in place.
 
 | Part                                   | nA     |
