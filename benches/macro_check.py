@@ -26,9 +26,7 @@ PULLDOWN = "@m.xpsw.xpd.msky130_fd_pr__nfet_01v8[id]"
 VDDP_COLLAPSED = 0.050
 VVSS_SETTLED = 0.010
 # Smaller steps between the three VVSS samples are taken as simulator noise.
-# The step that lands on the restart edge after a sleep of 300 ms moved VVSS by
-# 13 uV at ss_cold with VVSS flat to 1 uV before it.
-STEP_NOISE = 5e-5
+STEP_NOISE = 1e-5
 # The sequencer's flip-flops settle within this time of the entry edge.
 FLOP_SETTLE = 5e-9
 
@@ -255,8 +253,12 @@ def retention(waves, window):
     found = {f"vddp_{label}_mv": value_at(times, vddp, wake) * 1e3,
              f"vvss_{label}_mv": value_at(times, vvss, wake) * 1e3}
     if label == "deep":
+        # The last sample is the last time point before the restart edge. The
+        # step that lands on that edge after a sleep of 300 ms moved VVSS by
+        # 13 uV at ss_cold, with VVSS flat to 1 uV over the 20 ms before it.
+        last = max(at for at in times if at < wake)
         spacing = (wake - entry) / 4
-        samples = [value_at(times, vvss, wake - spacing * back) for back in (2, 1, 0)]
+        samples = [value_at(times, vvss, last - spacing * back) for back in (2, 1, 0)]
         remaining = settle_remaining(*samples)
         level = samples[2] + remaining
         collapsed = value_at(times, vddp, wake)

@@ -131,7 +131,8 @@ def test_rail_levels_at_each_wake():
 
 
 def test_vvss_distance_from_its_extrapolated_level():
-    assert figures("good")["vvss_unsettled_mv"] == pytest.approx(400 * math.exp(-5), abs=0.05)
+    # Taken at the last time point before the restart edge, 990 us after entry
+    assert figures("good")["vvss_unsettled_mv"] == pytest.approx(400 * math.exp(-4.95), abs=0.05)
 
 
 def test_time_from_entry_to_each_condition():
@@ -184,7 +185,7 @@ def test_good_case_passes_as_a_whole(monkeypatch):
     (0.0, 0.3, 0.39, 0.09 * 0.3 / 0.7),     # rising: 0.3, then 0.3 of that
     (1.0, 0.5, 0.25, -0.25),                # falling, halving each step
     (0.3, 0.3, 0.3, 0.0),                   # flat
-    (0.29357, 0.29357, 0.293585, 15e-6),    # flat, then a step under the noise
+    (0.29357, 0.29357, 0.293575, 5e-6),     # flat, then a step under the noise
 ])
 def test_exponential_extrapolation(first, second, third, remaining):
     assert macro_check.settle_remaining(first, second, third) == pytest.approx(remaining, abs=1e-9)
@@ -194,7 +195,7 @@ def test_exponential_extrapolation(first, second, third, remaining):
     (0.0, 0.1, 0.2),                        # straight line, no level
     (0.0, 0.1, 0.3),                        # speeding up
     (0.0, 0.1, 0.05),                       # turned back
-    (0.29357, 0.29357, 0.29367),            # flat, then a step over the noise
+    (0.29357, 0.29357, 0.293585),           # flat, then a step over the noise
 ])
 def test_no_exponential_approach_is_unsettled(first, second, third):
     assert math.isinf(macro_check.settle_remaining(first, second, third))
