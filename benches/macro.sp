@@ -63,7 +63,7 @@ XPSW hdr_en ftr_en vdd vddp vvss 0 power_switch
 * ------------------------------------------------------------------------------
 * Timing control and its wires
 * ------------------------------------------------------------------------------
-XTIM clk cen wen acc_en wlen_r_far wlen_w_far we_far pch_b wlen_r wlen_w we sae lat vddp 0 timing_ctrl
+XTIM clk cen wen acc_en iso wlen_r_far wlen_w_far we_far pch_b wlen_r wlen_w we sae lat vddp 0 timing_ctrl
 
 * Estimated wire loads: the enables cross 128 rows (350 um) to rows 126 and
 * 127 at the far end, and WE crosses 16 columns (80 um).

@@ -46,7 +46,7 @@ XSWITCH   hdr_en ftr_en vdd_switch vddp vvss 0 power_switch
 * Control periphery on VDDP
 * ------------------------------------------------------------------------------
 * The far ends of the enable wires are the enables themselves here.
-XTIMING   clk cen wen acc_en wlen_r wlen_w we pch_b wlen_r wlen_w we sae lat vddp 0 timing_ctrl
+XTIMING   clk cen wen acc_en iso wlen_r wlen_w we pch_b wlen_r wlen_w we sae lat vddp 0 timing_ctrl
 XPREDEC   addr addr addr addr addr addr addr lat
 +         pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7
 +         pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14 pb15

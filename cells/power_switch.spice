@@ -24,11 +24,9 @@ XHDR      VDDP header_gate VDD VDD sky130_fd_pr__pfet_01v8 w=6.00 l=0.30 m=38 ad
 * Periphery pull-down
 * ------------------------------------------------------------------------------
 * Holds VDDP at 0 V through every sleep, so that no periphery node floats at
-* mid-rail on leakage alone. Its gate falls with HDR_EN through a driver of its
-* own, well before the slow header gate reaches the header's threshold, so the
-* two overlap only for a fraction of a nanosecond at each edge. L=0.50 keeps
-* its leakage with VDDP up small while awake.
-XPD       VDDP pulldown_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.50 ad=0.2900 as=0.2900 pd=2.58  ps=2.58
+* mid-rail on leakage alone. L=0.50 keeps its leakage with VDDP up small while
+* awake.
+XPD       VDDP pulldown_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.50 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Array footer and sleep clamp
@@ -36,23 +34,34 @@ XPD       VDDP pulldown_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.50 ad=0.
 * 40 um holds the drop under 20 mV while 16 cells of a row flip in a write.
 XFTR      VVSS footer_gate VSS VSS sky130_fd_pr__nfet_01v8 w=5.00 l=0.15 m=8  ad=1.4500 as=1.4500 pd=10.58 ps=10.58
 * The diode sets VVSS in sleep from the array leakage. A long, narrow device
-* keeps VVSS near 0.4 V at tt and under 0.6 V at the cold corners.
+* keeps VVSS near 0.28 V at tt and under 0.6 V at the cold corners.
 XCLAMP    VVSS VVSS        VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=1.00      ad=0.2900 as=0.2900 pd=2.58  ps=2.58
 
 * ------------------------------------------------------------------------------
 * Header gate driver, always on
 * ------------------------------------------------------------------------------
 * The long pull-down slews the header gate from 90% to 10% in about 35 ns at
-* ss_cold to limit inrush, and both rails still settle within 24 ns of HDR_EN.
-XHDR_P    header_gate HDR_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ss_cold to limit inrush, and both rails still settle within 25 ns of HDR_EN.
+* The pull-up turns the header off within a nanosecond or two at entry, so the
+* VDDP pull-down, which waits for this gate, is not held off for long.
+XHDR_P    header_gate HDR_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XHDR_N    header_gate HDR_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Pull-down gate driver, always on
 * ------------------------------------------------------------------------------
-* The nFET sits off across VDD through every sleep, so it is drawn long.
-XPDG_P    pulldown_gate HDR_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPDG_N    pulldown_gate HDR_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The pull-down gate is NOR(HDR_EN, header_on), so it falls as soon as HDR_EN
+* rises at wake, long before the slow header gate reaches the header's
+* threshold, and rises at entry only once the header gate has crossed the
+* sense inverter's trip, high in the supply, so the two never conduct together.
+* Both sense devices and the NOR's nFETs sit off across VDD in one state or
+* the other, so they are drawn long.
+XHS_P     header_on   header_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHS_N     header_on   header_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDG_P1   pulldown_x  HDR_EN      VDD        VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDG_P2   pulldown_gate header_on pulldown_x VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDG_N1   pulldown_gate HDR_EN    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDG_N2   pulldown_gate header_on VSS        VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Footer gate driver, always on

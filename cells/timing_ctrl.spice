@@ -2,8 +2,14 @@
 * timing_ctrl.spice         Access phases, enables and latch clock
 * ==============================================================================
 
-.subckt timing_ctrl CLK CEN WEN ACC_EN WLEN_R_END WLEN_W_END WE_END PCH_B WLEN_R
+.subckt timing_ctrl CLK CEN WEN ACC_EN ISO WLEN_R_END WLEN_W_END WE_END PCH_B WLEN_R
 + WLEN_W WE SAE LAT VDDP VSS
+
+* While VDDP is off or ramping, ISO from the always-on sequencer holds every
+* enable in its idle state: PCH_B, SAE, WLEN_R, WLEN_W and WE low, LAT high.
+* PCH_B is the root, since it is a NOR with ISO, and every other enable follows
+* from it and from the far ends through logic already in place, so the small
+* holds below never fight a driver that is on.
 
 * ------------------------------------------------------------------------------
 * Clock and far-end sense
@@ -31,9 +37,12 @@ XPRN1      PCH_PRE     IDLE        PCH_X       VSS  sky130_fd_pr__nfet_01v8 w=0.
 XPRN2      PCH_X       CLK         VSS         VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPMP       PCH_MID     PCH_PRE     VDDP        VDDP sky130_fd_pr__pfet_01v8 w=1.20 l=0.15 ad=0.3480 as=0.3480 pd=2.98 ps=2.98
 XPMN       PCH_MID     PCH_PRE     VSS         VSS  sky130_fd_pr__nfet_01v8 w=0.60 l=0.15 ad=0.1740 as=0.1740 pd=1.78 ps=1.78
-* PCH_B carries 16 precharge gates and 80 um of wire, near 40 fF.
-XPDP       PCH_B       PCH_MID     VDDP        VDDP sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.8700 as=0.8700 pd=6.58 ps=6.58
+* PCH_B carries 16 precharge gates and 80 um of wire, near 40 fF. Its pull-up
+* is a series pair at twice the old 3 um, so the NOR with ISO keeps the drive.
+XPDPI      PCH_B_X     ISO         VDDP        VDDP sky130_fd_pr__pfet_01v8 w=6.00 l=0.15 ad=1.7400 as=1.7400 pd=12.58 ps=12.58
+XPDP       PCH_B       PCH_MID     PCH_B_X     VDDP sky130_fd_pr__pfet_01v8 w=6.00 l=0.15 ad=1.7400 as=1.7400 pd=12.58 ps=12.58
 XPDN       PCH_B       PCH_MID     VSS         VSS  sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+XPDH       PCH_B       ISO         VSS         VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Input latch clock
@@ -48,6 +57,8 @@ XLTN3      LAT_Y       IDLE        VSS         VSS  sky130_fd_pr__nfet_01v8 w=0.
 * LAT carries 25 latch clocks and about 200 um of wire, near 110 fF.
 XLDP       LAT         LAT_PRE     VDDP        VDDP sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.1600 as=1.1600 pd=8.58 ps=8.58
 XLDN       LAT         LAT_PRE     VSS         VSS  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+* LAT_PRE held low holds LAT at VDDP, the latches transparent.
+XLTH       LAT_PRE     ISO         VSS         VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Taken at the driver output, so the enables wait for LAT itself to fall.
 XLBP       LATB        LAT         VDDP        VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XLBN       LATB        LAT         VSS         VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -119,12 +130,14 @@ XRGN4      READ_GO_Z   READ        VSS         VSS  sky130_fd_pr__nfet_01v8 w=1.
 * SAE carries 16 sense enables and 80 um of wire, near 60 fF.
 XSAP       SAE         READ_GO_N   VDDP        VDDP sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.8700 as=0.8700 pd=6.58 ps=6.58
 XSAN       SAE         READ_GO_N   VSS         VSS  sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+XSAH       SAE         ISO         VSS         VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * WLEN_R is buffered from SAE, so it cannot rise before SAE or fall after it.
 XRMP       WLEN_R_MID  SAE         VDDP        VDDP sky130_fd_pr__pfet_01v8 w=6.00 l=0.15 ad=1.7400 as=1.7400 pd=12.58 ps=12.58
 XRMN       WLEN_R_MID  SAE         VSS         VSS  sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.8700 as=0.8700 pd=6.58 ps=6.58
 * WLEN_R carries 128 row gates and 350 um of wire, near 0.5 pF.
 XRDP       WLEN_R      WLEN_R_MID  VDDP        VDDP sky130_fd_pr__pfet_01v8 w=24.00 l=0.15 ad=6.9600 as=6.9600 pd=48.58 ps=48.58
 XRDN       WLEN_R      WLEN_R_MID  VSS         VSS  sky130_fd_pr__nfet_01v8 w=12.00 l=0.15 ad=3.4800 as=3.4800 pd=24.58 ps=24.58
+XRDH       WLEN_R      ISO         VSS         VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Write enables
@@ -149,6 +162,7 @@ XEPN2      WE_PRE      WLEN_W_END  VSS         VSS  sky130_fd_pr__nfet_01v8 w=0.
 * WE carries 16 write drivers (6 um of gate each) and 80 um of wire, near 170 fF.
 XEDP       WE          WE_PRE      VDDP        VDDP sky130_fd_pr__pfet_01v8 w=8.00 l=0.15 ad=2.3200 as=2.3200 pd=16.58 ps=16.58
 XEDN       WE          WE_PRE      VSS         VSS  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.1600 as=1.1600 pd=8.58 ps=8.58
+XEDH       WE          ISO         VSS         VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WLEN_W rises only once WE is high, so no write wordline opens on undriven bitlines.
 XWWP1      WLEN_W_X    WRITE_GO_N  VDDP        VDDP sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
@@ -160,5 +174,6 @@ XWMN       WLEN_W_MID  WLEN_W_PRE  VSS         VSS  sky130_fd_pr__nfet_01v8 w=3.
 * WLEN_W carries 128 row gates and 350 um of wire, near 0.4 pF.
 XWDP       WLEN_W      WLEN_W_MID  VDDP        VDDP sky130_fd_pr__pfet_01v8 w=20.00 l=0.15 ad=5.8000 as=5.8000 pd=40.58 ps=40.58
 XWDN       WLEN_W      WLEN_W_MID  VSS         VSS  sky130_fd_pr__nfet_01v8 w=10.00 l=0.15 ad=2.9000 as=2.9000 pd=20.58 ps=20.58
+XWDH       WLEN_W      ISO         VSS         VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends timing_ctrl
