@@ -26,7 +26,22 @@ build/rtl/sky130_fd_sc_hd__tt_025C_1v80.lib: $(LIBERTY)
 	mkdir -p $(@D)
 	cp $< $@
 
-build/rtl/sequencer_synth.json: rtl/sequencer.sv scripts/synth_sequencer.ys build/rtl/sky130_fd_sc_hd__tt_025C_1v80.lib
+# Mapping commands that leave out the flow's don't-use cells, read from its
+# platform configuration
+FLOW_PLATFORM_CONFIG := $(FLOW_HOME)/platforms/sky130hd/config.mk
+RTL_LIBERTY          := build/rtl/$(notdir $(LIBERTY))
+
+build/rtl/map_cells.ys: $(FLOW_PLATFORM_CONFIG)
+	mkdir -p $(@D)
+	cells="$$($(MAKE) -s --no-print-directory -f $< --eval 'dont_use: ; @echo $$(DONT_USE_CELLS)' dont_use)" && \
+	test -n "$$cells" && \
+	options="$$(printf ' -dont_use %s' $$cells)" && \
+	{ echo "# Written by make rtl from DONT_USE_CELLS of $<"; \
+	  echo "dfflibmap -liberty $(RTL_LIBERTY)$$options"; \
+	  echo "abc -liberty $(RTL_LIBERTY)$$options"; } > $@.new
+	mv $@.new $@
+
+build/rtl/sequencer_synth.json: rtl/sequencer.sv scripts/synth_sequencer.ys build/rtl/sky130_fd_sc_hd__tt_025C_1v80.lib build/rtl/map_cells.ys
 	TMPDIR=/tmp $(YOSYS) -q -l build/rtl/synth.log -s scripts/synth_sequencer.ys
 
 build/rtl/sequencer.spice: build/rtl/sequencer_synth.json scripts/netlist_spice.py

@@ -71,29 +71,39 @@ module sequencer (
     // -------------------------------------------------------------------------
     // Each control comes straight from a flip-flop, so none can glitch while
     // the step register changes.
-    logic power_on;
-
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            ready    <= 1'b0;
-            acc_en   <= 1'b0;
-            clamp    <= 1'b1;
-            iso      <= 1'b1;
-            power_on <= 1'b0;
+            ready  <= 1'b0;
+            acc_en <= 1'b0;
+            clamp  <= 1'b1;
+            iso    <= 1'b1;
         end else begin
-            ready    <= (step_next == AWAKE);
-            acc_en   <= (step_next == AWAKE) || (step_next == DRAIN);
-            clamp    <= (step_next == PARK)  || (step_next == ASLEEP);
-            iso      <= (step_next == ASLEEP);
-            power_on <= (step_next != ASLEEP);
+            ready  <= (step_next == AWAKE);
+            acc_en <= (step_next == AWAKE) || (step_next == DRAIN);
+            clamp  <= (step_next == PARK)  || (step_next == ASLEEP);
+            iso    <= (step_next == ASLEEP);
         end
     end
 
     // -------------------------------------------------------------------------
     // Power switch enables
     // -------------------------------------------------------------------------
-    // SLEEP falling turns both switches on at once, without waiting for CLK.
-    assign hdr_en = power_on | ~sleep;
-    assign ftr_en = power_on | ~sleep;
+    // SLEEP low sets power_on at once, without CLK and in reset too. Only an
+    // edge whose next step is ASLEEP clears it, or the reset while SLEEP is
+    // high. Set and clear then overlap only for a gate delay after SLEEP falls
+    // in reset, and Q rises whichever of them the cell lets win.
+    logic power_on;
+    logic power_clear_n;
+
+    assign power_clear_n = reset_n | ~sleep;
+
+    always_ff @(posedge clk or negedge sleep or negedge power_clear_n) begin
+        if (!sleep)              power_on <= 1'b1;
+        else if (!power_clear_n) power_on <= 1'b0;
+        else                     power_on <= (step_next != ASLEEP);
+    end
+
+    assign hdr_en = power_on;
+    assign ftr_en = power_on;
 
 endmodule

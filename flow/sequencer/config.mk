@@ -14,7 +14,9 @@ export DESIGN_NICKNAME    = sequencer
 export PLATFORM           = sky130hd
 export VERILOG_FILES      = $(SEQUENCER_ROOT)/rtl/sequencer.sv
 export SDC_FILE           = $(SEQUENCER_FLOW_DIR)/constraint.sdc
-export SYNTH_HDL_FRONTEND = slang
+
+# The flow reads the RTL with its default Verilog frontend, because
+# read_slang rejects the power flip-flop's asynchronous set and clear.
 
 # ------------------------------------------------------------------------------
 # Corners repaired by the flow

@@ -30,8 +30,9 @@ set_input_delay  -clock clk -min 0.2 [get_ports sleep]
 set_output_delay -clock clk -max 8.0 $outputs
 set_output_delay -clock clk -min 0.0 $outputs
 
-# SLEEP also reaches HDR_EN and FTR_EN through gates alone. That path is timed
-# port to port with the delays above.
+# SLEEP also sets the power flip-flop and gates its clear. Its set arc to
+# HDR_EN and FTR_EN is timed port to port with the delays above, and its
+# release meets recovery and removal at that flip-flop.
 
 # RST_N is asynchronous and only reaches the reset synchroniser. Its release
 # keeps a one-period bound and has no hold check.
