@@ -10,6 +10,9 @@ module sequencer_tb;
     localparam realtime SETTLE        = 5.0;
     localparam realtime INPUT_DELAY   = 2.0;
     localparam realtime NEAR_EDGE     = 0.5;
+    localparam realtime LATE_RISE     = 0.1;
+    localparam realtime EARLY_RISE    = 0.3;
+    localparam realtime CLOCK_TO_Q    = 1.5;        // the cell models' unit delay and a margin
     localparam int      SEED          = 20261224;
     localparam int      RANDOM_CYCLES = 40000;
     localparam int      SHOWN         = 20;
@@ -52,18 +55,47 @@ module sequencer_tb;
     // last sampled low: 0 is awake, 1 to 3 follow entry edges 0 to 2, and 3
     // is asleep. After RST_N rises the reset synchroniser holds the steps
     // for two more rising edges.
-    int depth   = 3;
-    int holding = 2;
-    int taken [4][4];
+    //
+    // power is the power flip-flop that drives HDR_EN and FTR_EN. SLEEP low
+    // sets it at once. An edge that leaves the step asleep clears it, and so
+    // does the reset while SLEEP is high. power_fell and fall_window give the
+    // time of its last fall and how long the design may take to follow.
+    int      depth       = 3;
+    int      holding     = 2;
+    int      taken [4][4];
+    logic    power       = 1'b0;
+    realtime power_fell  = 0.0;
+    realtime fall_window = 0.0;
 
+    function automatic bit in_reset();
+        return !rst_n || holding > 0;
+    endfunction
+
+    task automatic set_power(input logic level, input realtime window);
+        if (power === 1'b1 && level === 1'b0) begin
+            power_fell  = $realtime;
+            fall_window = window;
+        end
+        power = level;
+    endtask
+
+    // RST_N falling reaches the power flip-flop through the reset synchroniser.
     always @(negedge rst_n) begin
         depth   = 3;
         holding = 2;
+        set_power(!sleep, 2.0 * CLOCK_TO_Q);
+    end
+
+    always @(sleep) begin
+        if (!sleep)          set_power(1'b1, 0.0);
+        else if (in_reset()) set_power(1'b0, CLOCK_TO_Q);
     end
 
     always @(posedge clk) begin
         int last;
-        last = depth;
+        bit reset_held;
+        last       = depth;
+        reset_held = in_reset();
         if (!rst_n) begin
             depth   = 3;
             holding = 2;
@@ -73,6 +105,7 @@ module sequencer_tb;
             depth = sleep ? ((depth < 3) ? depth + 1 : 3) : 0;
             taken[last][depth]++;
         end
+        set_power(!sleep || (!reset_held && depth < 3), CLOCK_TO_Q);
     end
 
     // -------------------------------------------------------------------------
@@ -91,15 +124,13 @@ module sequencer_tb;
         end
     endtask
 
-    // SLEEP low turns both switches on through the always-on gates, whatever
-    // the step.
     task automatic check(input string moment);
-        compare("READY",  ready,  depth == 0,              moment);
-        compare("ACC_EN", acc_en, depth <= 1,              moment);
-        compare("CLAMP",  clamp,  depth >= 2,              moment);
-        compare("ISO",    iso,    depth == 3,              moment);
-        compare("HDR_EN", hdr_en, (depth < 3) || !sleep,   moment);
-        compare("FTR_EN", ftr_en, (depth < 3) || !sleep,   moment);
+        compare("READY",  ready,  depth == 0, moment);
+        compare("ACC_EN", acc_en, depth <= 1, moment);
+        compare("CLAMP",  clamp,  depth >= 2, moment);
+        compare("ISO",    iso,    depth == 3, moment);
+        compare("HDR_EN", hdr_en, power,      moment);
+        compare("FTR_EN", ftr_en, power,      moment);
         checks++;
     endtask
 
@@ -113,6 +144,35 @@ module sequencer_tb;
     always @(posedge clk)    #(SETTLE) if ($realtime - changed >= SETTLE) check("after the rising edge");
     always @(negedge clk)    #(SETTLE) if ($realtime - changed >= SETTLE) check("after the falling edge");
     always @(sleep or rst_n) #(SETTLE) check("after an input changed");
+
+    // -------------------------------------------------------------------------
+    // Glitch monitor
+    // -------------------------------------------------------------------------
+    // Every fall of an enable, however short, must follow a fall of the model
+    // within its window.
+    int   falls    = 0;
+    logic hdr_last = 1'bx;
+    logic ftr_last = 1'bx;
+
+    task automatic fall(input string name);
+        falls++;
+        if (power !== 1'b0 || $realtime - power_fell > fall_window) begin
+            failures++;
+            if (failures <= SHOWN)
+                $display("FAIL %0.1f ns, %s: %s fell, the model is %b and last fell at %0.1f ns (depth %0d, SLEEP %b, RST_N %b)",
+                         $realtime, phase, name, power, power_fell, depth, sleep, rst_n);
+        end
+    endtask
+
+    always @(hdr_en) begin
+        if (hdr_last === 1'b1) fall("HDR_EN");
+        hdr_last = hdr_en;
+    end
+
+    always @(ftr_en) begin
+        if (ftr_last === 1'b1) fall("FTR_EN");
+        ftr_last = ftr_en;
+    end
 
     // -------------------------------------------------------------------------
     // Host actions
@@ -198,6 +258,37 @@ module sequencer_tb;
             end
         end
 
+        // The wake edge samples SLEEP low, and SLEEP rises inside the power
+        // flip-flop's clock-to-Q after it.
+        phase = "SLEEP rises just after the wake edge";
+        drive_sleep(1'b1, 1);
+        drive_sleep(1'b0, 4);
+        @(posedge clk);
+        #(EARLY_RISE);
+        sleep = 1'b1;
+        edges(4);
+
+        for (int entry_edge = 0; entry_edge <= 3; entry_edge++) begin
+            phase = $sformatf("SLEEP rises just before an edge at depth %0d", entry_edge);
+            drive_sleep(1'b0, 3);
+            edges(3);
+            if (entry_edge > 0) begin
+                sleep = 1'b1;
+                drive_sleep(1'b0, entry_edge);
+            end
+            #(2.0 * HALF - INPUT_DELAY - LATE_RISE);
+            sleep = 1'b1;
+            edges(4);
+        end
+
+        phase = "SLEEP low and back between two edges while asleep";
+        edges(1);
+        #(HALF / 2.0 - INPUT_DELAY);
+        sleep = 1'b0;
+        #(HALF);
+        sleep = 1'b1;
+        edges(3);
+
         phase = "CLK stopped asleep";
         drive_sleep(1'b1, 1);
         edges(4);
@@ -280,6 +371,7 @@ module sequencer_tb;
         random_sequence();
         step_coverage();
 
+        $display("enable falls: %0d", falls);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
