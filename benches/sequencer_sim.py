@@ -18,6 +18,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl", "sequencer.sv")
 
 SYNTH_SCRIPT = os.path.join(ROOT, "scripts", "synth_sequencer.ys")
+MAKEFILE = os.path.join(ROOT, "Makefile")
+MAP_CELLS = os.path.join("build", "rtl", "map_cells.ys")
+
+# The flow's platform configuration, whose DONT_USE_CELLS no netlist may hold
+PLATFORM_CONFIG = os.path.join("platforms", "sky130hd", "config.mk")
 
 # Top, source and the figure that it prints
 BENCHES = (
@@ -43,8 +48,9 @@ GATE_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
 CELL_PREFIX = "sky130_fd_sc_hd__"
 
 # The RTL holds nine registers: two of the reset synchroniser, two of the
-# step and five controls. CLAMP takes the same next value and reset value as
-# the step's high bit, so synthesis keeps one flip-flop for both.
+# step, four controls and the power flip-flop, which has an asynchronous set
+# and clear. CLAMP takes the same next value and reset value as the step's
+# high bit, so synthesis keeps one flip-flop for both.
 FLIP_FLOPS = 8
 
 STATE_INCLUDE = "sequencer_state.svh"
@@ -186,6 +192,61 @@ def flip_flops(netlist):
     return found
 
 
+# The power switch enables, which may pass only buffers after their flip-flop
+ENABLES = ("hdr_en", "ftr_en")
+BUFFER = re.compile(r"(?:clk)?buf_\d+|bufbuf_\d+|clkdlybuf\w+_\d+|dlygate\w+_\d+|dlymetal\w+_\d+")
+OUTPUT_PINS = ("X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM", "GCLK")
+
+
+def enable_source(netlist, port):
+    """The flip-flop that drives port through buffers alone, or a NetlistError
+    that names what drives it instead."""
+    drivers = {}
+    for name, (cell, pins) in netlist.items():
+        for pin in OUTPUT_PINS:
+            if pin in pins:
+                drivers.setdefault(pins[pin], []).append((name, cell, pin))
+    net, seen = port, set()
+    while True:
+        found = drivers.get(net, [])
+        if len(found) != 1:
+            raise NetlistError(f"{port}: net {net} has {len(found)} drivers")
+        name, cell, pin = found[0]
+        base = cell[len(CELL_PREFIX):]
+        if cell_kind(cell) == "flip-flop" and pin == "Q":
+            return name
+        if not BUFFER.fullmatch(base) or name in seen:
+            raise NetlistError(f"{port}: {name} ({cell}) drives it after the flip-flop")
+        seen.add(name)
+        net = netlist[name][1].get("A", "")
+
+
+def misplaced_cells(netlist, dont_use):
+    """Sorted instances whose cell is on the don't-use list."""
+    return sorted(name for name, (cell, _) in netlist.items() if cell in dont_use)
+
+
+def dont_use_cells(flow_home=None):
+    """DONT_USE_CELLS of the flow's sky130hd platform, as make reads it."""
+    flow_home = flow_home or os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise BenchError("FLOW_HOME is not set")
+    config = os.path.join(flow_home, PLATFORM_CONFIG)
+    if not os.path.isfile(config):
+        raise BenchError(f"{config} is missing")
+    done = subprocess.run(["make", "-s", "--no-print-directory", "-f", config,
+                           "--eval", "dont_use: ; @echo $(DONT_USE_CELLS)", "dont_use"],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"make could not read {config}: {done.stderr.strip()[:200]}")
+    cells = done.stdout.split()
+    if not cells:
+        raise BenchError(f"{config} gives no DONT_USE_CELLS")
+    if bad := [cell for cell in cells if not cell.startswith(CELL_PREFIX)]:
+        raise BenchError(f"{config} gives '{bad[0]}' as a don't-use cell")
+    return set(cells)
+
+
 def read_netlist(path):
     if not os.path.isfile(path):
         raise NetlistError(f"{path} is missing")
@@ -242,8 +303,9 @@ def rtl_state_include():
     return "\n".join(lines)
 
 
-def gate_level(folder, netlist_path, label):
-    """Figures of the gate-level benches on one netlist, run in folder/label."""
+def gate_level(folder, netlist_path, label, dont_use=()):
+    """Figures of the gate-level benches on one netlist, run in folder/label.
+    Every instance of a cell in dont_use counts as a failure."""
     netlist = read_netlist(netlist_path)
     flops = flip_flops(netlist)
     work = os.path.join(folder, label)
@@ -256,6 +318,16 @@ def gate_level(folder, netlist_path, label):
     found = {"flip_flops": len(flops), "failures": abs(len(flops) - FLIP_FLOPS)}
     if len(flops) != FLIP_FLOPS:
         print(f"FAIL {label}: {len(flops)} flip-flops, the RTL needs {FLIP_FLOPS}", file=sys.stderr)
+    for port in ENABLES:
+        try:
+            enable_source(netlist, port)
+        except NetlistError as error:
+            found["failures"] += 1
+            print(f"FAIL {label}: {error}", file=sys.stderr)
+    found["dont_use_cells"] = len(misplaced_cells(netlist, dont_use))
+    found["failures"] += found["dont_use_cells"]
+    for name in misplaced_cells(netlist, dont_use):
+        print(f"FAIL {label}: {name} is a {netlist[name][0]}, which the flow may not use", file=sys.stderr)
     for top, source, name in GATE_BENCHES:
         log = simulate(work, top, models + [os.path.abspath(netlist_path), source], GATE_DEFINES)
         found["failures"] += figure(log, name)
@@ -266,9 +338,11 @@ def gate_level(folder, netlist_path, label):
 
 def synthesise(folder):
     """The Yosys netlist of scripts/synth_sequencer.ys, run in folder/yosys
-    with the same relative paths as `make rtl`."""
-    if shutil.which("yosys") is None:
-        raise BenchError("yosys is not installed")
+    with the same relative paths as `make rtl`, which also writes its
+    mapping commands there."""
+    for tool in ("yosys", "make"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not installed")
     work = os.path.join(folder, "yosys")
     shutil.rmtree(work, ignore_errors=True)
     os.makedirs(os.path.join(work, "rtl"))
@@ -277,6 +351,10 @@ def synthesise(folder):
     liberty = "sky130_fd_sc_hd__tt_025C_1v80.lib"
     shutil.copy(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd",
                              "lib", liberty), os.path.join(work, "build", "rtl", liberty))
+    done = subprocess.run(["make", "-s", "--no-print-directory", "-C", work, "-f", MAKEFILE, MAP_CELLS],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not os.path.isfile(os.path.join(work, MAP_CELLS)):
+        raise BenchError(f"make {MAP_CELLS} failed: {done.stdout.strip()[-200:]} {done.stderr.strip()[-200:]}")
     log = os.path.join(work, "synth.log")
     done = subprocess.run(["yosys", "-q", "-l", log, "-s", SYNTH_SCRIPT], cwd=work,
                           stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, env=dict(os.environ, TMPDIR="/tmp"))
@@ -342,7 +420,7 @@ def main():
 
     # Yosys netlist
     try:
-        gates = gate_level(folder, synthesise(folder), "yosys_netlist")
+        gates = gate_level(folder, synthesise(folder), "yosys_netlist", dont_use_cells())
     except BenchError as error:
         raise SystemExit(f"sequencer_sim.py: Yosys netlist: {error}")
 
@@ -353,6 +431,7 @@ def main():
     print(f"failures_rtl = {rtl_failures}")
     print(f"failures_yosys = {gates['failures']}")
     print(f"flip_flops_yosys = {gates['flip_flops']}")
+    print(f"dont_use_cells_yosys = {gates['dont_use_cells']}")
     print(f"upsets_rtl = {found['upsets_rtl']}")
     print(f"upsets_yosys = {gates['upsets']}")
 

@@ -33,6 +33,24 @@ def test_instances_follow_the_kit_port_order(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Sequencer of make rtl
+# ------------------------------------------------------------------------------
+# The macro bench probes these flip-flop outputs inside the sequencer.
+PROBED = ("n_reset_meta", "n_reset_n", "n_step_0_", "n_power_on")
+
+
+def test_sequencer_keeps_the_probed_nets():
+    with open(os.path.join(ROOT, "build", "rtl", "sequencer.spice")) as spice:
+        instances = [line.split() for line in spice if line.startswith("X")]
+    nodes = {node for words in instances for node in words[1:-1]}
+    assert set(PROBED) <= nodes
+    power = [words for words in instances if words[-1] == "sky130_fd_sc_hd__dfbbp_1"]
+    assert len(power) == 1 and power[0][9] == "n_power_on"
+    buffers = {words[6]: words[1] for words in instances if words[-1] == "sky130_fd_sc_hd__buf_2"}
+    assert buffers["HDR_EN"] == buffers["FTR_EN"] == "n_power_on"
+
+
+# ------------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------------
 def test_unconnected_input_fails(tmp_path):

@@ -30,6 +30,48 @@ def test_yosys_netlist_holds_the_rtl_flip_flops():
     assert found["_18_"] == ("\\step_next[0]", "\\step[0]")
 
 
+def test_power_flip_flop_is_set_by_sleep():
+    netlist = sequencer_sim.read_netlist(os.path.join(CASES, "yosys.v"))
+    cell, pins = netlist["_14_"]
+    assert cell == "sky130_fd_sc_hd__dfbbp_1"
+    assert (pins["SET_B"], pins["Q"]) == ("sleep", "power_on")
+
+
+# ------------------------------------------------------------------------------
+# Enables straight from a flip-flop
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("case, source", [
+    ("yosys.v",  "_14_"),
+    ("routed.v", "\\power_on$_DFFSR_PNP_"),
+])
+def test_enables_come_from_the_power_flip_flop(case, source):
+    netlist = sequencer_sim.read_netlist(os.path.join(CASES, case))
+    for port in sequencer_sim.ENABLES:
+        assert sequencer_sim.enable_source(netlist, port) == source
+
+
+def test_gate_after_the_flip_flop_fails():
+    netlist = sequencer_sim.read_netlist(os.path.join(CASES, "yosys_without_dont_use.v"))
+    with pytest.raises(sequencer_sim.NetlistError, match="hdr_en: _11_ .sky130_fd_sc_hd__nand2b_1. drives it"):
+        sequencer_sim.enable_source(netlist, "hdr_en")
+
+
+def test_enable_without_a_driver_fails():
+    netlist = sequencer_sim.instances("module m(a, hdr_en);\n input a;\n output hdr_en;\n"
+                                      " sky130_fd_sc_hd__buf_2 b (.A(a), .X(x));\nendmodule\n")
+    with pytest.raises(sequencer_sim.NetlistError, match="net hdr_en has 0 drivers"):
+        sequencer_sim.enable_source(netlist, "hdr_en")
+
+
+def test_buffer_chain_to_a_flip_flop_is_accepted():
+    netlist = sequencer_sim.instances(
+        "module m(clk, d, hdr_en);\n input clk;\n input d;\n output hdr_en;\n"
+        " sky130_fd_sc_hd__dfxtp_1 f (.CLK(clk), .D(d), .Q(q));\n"
+        " sky130_fd_sc_hd__dlygate4sd3_1 h (.A(q), .X(r));\n"
+        " sky130_fd_sc_hd__buf_2 b (.A(r), .X(hdr_en));\nendmodule\n")
+    assert sequencer_sim.enable_source(netlist, "hdr_en") == "f"
+
+
 def test_routed_netlist_holds_the_rtl_flip_flops():
     found = flops("routed.v")
     assert len(found) == 8

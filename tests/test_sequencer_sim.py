@@ -93,7 +93,7 @@ def test_compile_error_fails(tmp_path):
 def test_reset_test_counts_an_output_left_out_of_reset(tmp_path):
     with open(sequencer_sim.RTL) as source:
         text = source.read()
-    line = "            iso      <= 1'b1;\n"
+    line = "            iso    <= 1'b1;\n"
     assert text.count(line) == 1
     rtl = tmp_path / "sequencer.sv"
     rtl.write_text(text.replace(line, ""))
@@ -112,6 +112,7 @@ def test_script_prints_every_figure(tmp_path):
         "failures_rtl = 0",
         "failures_yosys = 0",
         "flip_flops_yosys = 8",
+        "dont_use_cells_yosys = 0",
         "upsets_rtl = 1024",
         "upsets_yosys = 512",
     ]

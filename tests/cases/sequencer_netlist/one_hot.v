@@ -30,6 +30,8 @@ module sequencer(clk, rst_n, sleep, hdr_en, ftr_en, clamp, iso, acc_en, ready);
   wire _08_;
   wire _09_;
   wire _10_;
+  wire _11_;
+  wire _12_;
   wire power_on;
   wire reset_meta;
   wire reset_n;
@@ -37,134 +39,140 @@ module sequencer(clk, rst_n, sleep, hdr_en, ftr_en, clamp, iso, acc_en, ready);
   wire \step[1] ;
   wire \step[2] ;
   wire \step[3] ;
-  sky130_fd_sc_hd__clkinv_1 _11_ (
+  sky130_fd_sc_hd__clkinv_1 _13_ (
     .A(sleep),
-    .Y(_05_)
+    .Y(_08_)
   );
-  sky130_fd_sc_hd__o21ai_0 _12_ (
+  sky130_fd_sc_hd__o21ai_0 _14_ (
     .A1(\step[0] ),
     .A2(\step[3] ),
     .B1(sleep),
-    .Y(_09_)
+    .Y(_10_)
   );
-  sky130_fd_sc_hd__clkinv_1 _13_ (
-    .A(_09_),
-    .Y(_06_)
+  sky130_fd_sc_hd__clkinv_1 _15_ (
+    .A(_10_),
+    .Y(_05_)
   );
-  sky130_fd_sc_hd__and2_0 _14_ (
+  sky130_fd_sc_hd__and2_0 _16_ (
     .A(sleep),
     .B(\step[1] ),
-    .X(_07_)
+    .X(_06_)
   );
-  sky130_fd_sc_hd__and2_0 _15_ (
+  sky130_fd_sc_hd__and2_0 _17_ (
     .A(sleep),
     .B(\step[2] ),
-    .X(_08_)
+    .X(_07_)
   );
-  sky130_fd_sc_hd__nor3_1 _16_ (
+  sky130_fd_sc_hd__nor3_1 _18_ (
     .A(\step[2] ),
     .B(\step[1] ),
-    .C(_09_),
+    .C(_10_),
     .Y(_02_)
   );
-  sky130_fd_sc_hd__or3_1 _17_ (
+  sky130_fd_sc_hd__or3_1 _19_ (
     .A(\step[2] ),
     .B(\step[1] ),
-    .C(_09_),
-    .X(_04_)
+    .C(_10_),
+    .X(_03_)
   );
-  sky130_fd_sc_hd__o31a_1 _18_ (
+  sky130_fd_sc_hd__o31a_1 _20_ (
     .A1(\step[0] ),
     .A2(\step[3] ),
     .A3(\step[2] ),
     .B1(sleep),
-    .X(_03_)
+    .X(_01_)
   );
-  sky130_fd_sc_hd__clkinv_1 _19_ (
-    .A(_03_),
-    .Y(_01_)
-  );
-  sky130_fd_sc_hd__nor2_1 _20_ (
-    .A(_07_),
-    .B(_03_),
+  sky130_fd_sc_hd__clkinv_1 _21_ (
+    .A(_01_),
     .Y(_00_)
   );
-  sky130_fd_sc_hd__nand2b_1 _21_ (
-    .A_N(power_on),
+  sky130_fd_sc_hd__nor2_1 _22_ (
+    .A(_06_),
+    .B(_01_),
+    .Y(_04_)
+  );
+  sky130_fd_sc_hd__nand2b_1 _23_ (
+    .A_N(reset_n),
     .B(sleep),
-    .Y(ftr_en)
+    .Y(_09_)
   );
-  sky130_fd_sc_hd__dfstp_1 _22_ (
-    .CLK(clk),
-    .D(_06_),
-    .Q(\step[0] ),
-    .SET_B(reset_n)
-  );
-  sky130_fd_sc_hd__dfrtp_1 _23_ (
+  sky130_fd_sc_hd__dfstp_1 _24_ (
     .CLK(clk),
     .D(_05_),
-    .Q(\step[1] ),
-    .RESET_B(reset_n)
-  );
-  sky130_fd_sc_hd__dfrtp_1 _24_ (
-    .CLK(clk),
-    .D(_07_),
-    .Q(\step[2] ),
-    .RESET_B(reset_n)
+    .Q(\step[0] ),
+    .SET_B(reset_n)
   );
   sky130_fd_sc_hd__dfrtp_1 _25_ (
     .CLK(clk),
     .D(_08_),
-    .Q(\step[3] ),
+    .Q(\step[1] ),
     .RESET_B(reset_n)
   );
   sky130_fd_sc_hd__dfrtp_1 _26_ (
     .CLK(clk),
-    .D(_10_),
-    .Q(reset_meta),
-    .RESET_B(rst_n)
+    .D(_06_),
+    .Q(\step[2] ),
+    .RESET_B(reset_n)
   );
   sky130_fd_sc_hd__dfrtp_1 _27_ (
     .CLK(clk),
-    .D(reset_meta),
-    .Q(reset_n),
-    .RESET_B(rst_n)
+    .D(_07_),
+    .Q(\step[3] ),
+    .RESET_B(reset_n)
   );
-  sky130_fd_sc_hd__dfstp_1 _28_ (
+  sky130_fd_sc_hd__dfbbp_1 _28_ (
     .CLK(clk),
     .D(_03_),
+    .Q(power_on),
+    .Q_N(_11_),
+    .RESET_B(_09_),
+    .SET_B(sleep)
+  );
+  sky130_fd_sc_hd__dfstp_1 _29_ (
+    .CLK(clk),
+    .D(_01_),
     .Q(clamp),
     .SET_B(reset_n)
   );
-  sky130_fd_sc_hd__dfstp_1 _29_ (
+  sky130_fd_sc_hd__dfstp_1 _30_ (
     .CLK(clk),
     .D(_02_),
     .Q(iso),
     .SET_B(reset_n)
   );
-  sky130_fd_sc_hd__dfrtp_1 _30_ (
-    .CLK(clk),
-    .D(_01_),
-    .Q(acc_en),
-    .RESET_B(reset_n)
-  );
   sky130_fd_sc_hd__dfrtp_1 _31_ (
     .CLK(clk),
     .D(_00_),
-    .Q(ready),
+    .Q(acc_en),
     .RESET_B(reset_n)
   );
   sky130_fd_sc_hd__dfrtp_1 _32_ (
     .CLK(clk),
     .D(_04_),
-    .Q(power_on),
+    .Q(ready),
     .RESET_B(reset_n)
   );
-  sky130_fd_sc_hd__conb_1 _33_ (
-    .HI(_10_)
+  sky130_fd_sc_hd__dfrtp_1 _33_ (
+    .CLK(clk),
+    .D(_12_),
+    .Q(reset_meta),
+    .RESET_B(rst_n)
   );
-  sky130_fd_sc_hd__buf_2 _34_ (
-    .A(ftr_en),
+  sky130_fd_sc_hd__dfrtp_1 _34_ (
+    .CLK(clk),
+    .D(reset_meta),
+    .Q(reset_n),
+    .RESET_B(rst_n)
+  );
+  sky130_fd_sc_hd__conb_1 _35_ (
+    .HI(_12_)
+  );
+  sky130_fd_sc_hd__buf_2 _36_ (
+    .A(power_on),
     .X(hdr_en)
+  );
+  sky130_fd_sc_hd__buf_2 _37_ (
+    .A(power_on),
+    .X(ftr_en)
   );
 endmodule
