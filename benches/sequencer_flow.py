@@ -82,11 +82,11 @@ def corner_slack(log):
     return setup, hold
 
 
-def sleep_slack(log):
-    """(setup, hold) slack in ns of SLEEP into the flip-flops, from the one
-    endpoint that each report of one corner's timing log lists."""
+def sleep_checks(log, checks):
+    """Slack in ns of SLEEP for each check, from the one endpoint that the
+    check's report in one corner's timing log lists."""
     found = []
-    for check in ("setup", "hold"):
+    for check in checks:
         begin, end = log.find(f"sleep_{check} begin"), log.find(f"sleep_{check} end")
         if begin < 0 or end < begin:
             raise FlowError(f"the timing log has no complete sleep_{check} section")
@@ -96,6 +96,17 @@ def sleep_slack(log):
             raise FlowError(f"{len(rows)} endpoints give the SLEEP {check} slack, not 1")
         found.append(float(rows[0]))
     return tuple(found)
+
+
+def sleep_slack(log):
+    """(setup, hold) slack in ns of SLEEP into the flip-flops' data pins."""
+    return sleep_checks(log, ("setup", "hold"))
+
+
+def sleep_async_slack(log):
+    """(recovery, removal) slack in ns of SLEEP into the power flip-flop's
+    set and clear."""
+    return sleep_checks(log, ("recovery", "removal"))
 
 
 def last_count(log, pattern, what):
@@ -119,10 +130,10 @@ def route_violations(route_log, drc_report, antenna_report):
     return drc, antenna
 
 
-def figures(slack, drc, antenna, gates, sleep=None):
+def figures(slack, drc, antenna, gates, sleep=None, sleep_async=None):
     """The printed figures, from {corner: (setup, hold)}, the two violation
     counts, the gate-level figures of the routed netlist and, when given,
-    {corner: (setup, hold)} of SLEEP alone."""
+    {corner: (setup, hold)} and {corner: (recovery, removal)} of SLEEP alone."""
     found = {}
     for corner in LIBERTY:
         setup, hold = slack[corner]
@@ -132,6 +143,10 @@ def figures(slack, drc, antenna, gates, sleep=None):
         setup, hold = sleep[corner]
         found[f"sleep_setup_slack_{corner}_ns"] = setup
         found[f"sleep_hold_slack_{corner}_ns"] = hold
+    for corner in sleep_async or {}:
+        recovery, removal = sleep_async[corner]
+        found[f"sleep_recovery_slack_{corner}_ns"] = recovery
+        found[f"sleep_removal_slack_{corner}_ns"] = removal
     found["drc_violations"] = drc
     found["antenna_violations"] = antenna
     found["routed_flip_flops"] = gates["flip_flops"]
@@ -168,11 +183,17 @@ report_worst_slack -min -digits 4
 report_checks -path_delay min_max -group_path_count 3 -digits 4
 
 puts "sleep_setup begin"
-report_checks -from [get_ports sleep] -to [all_registers -data_pins] -path_delay max -format end -digits 4
+report_checks -from [get_ports sleep] -path_group clk -path_delay max -format end -digits 4
 puts "sleep_setup end"
 puts "sleep_hold begin"
-report_checks -from [get_ports sleep] -to [all_registers -data_pins] -path_delay min -format end -digits 4
+report_checks -from [get_ports sleep] -path_group clk -path_delay min -format end -digits 4
 puts "sleep_hold end"
+puts "sleep_recovery begin"
+report_checks -from [get_ports sleep] -path_group asynchronous -path_delay max -format end -digits 4
+puts "sleep_recovery end"
+puts "sleep_removal begin"
+report_checks -from [get_ports sleep] -path_group asynchronous -path_delay min -format end -digits 4
+puts "sleep_removal end"
 """
 
 
@@ -221,7 +242,7 @@ def main():
                                         read(os.path.join(reports, "drt_antennas.log")))
 
         # Each corner alone
-        slack, sleep = {}, {}
+        slack, sleep, sleep_async = {}, {}, {}
         odb = require(os.path.join(results, "6_final.odb"))
         spef = require(os.path.join(results, "6_final.spef"))
         for corner, name in LIBERTY.items():
@@ -233,6 +254,7 @@ def main():
                              folder, os.path.join(folder, f"timing_{corner}.log"))
             slack[corner] = corner_slack(log)
             sleep[corner] = sleep_slack(log)
+            sleep_async[corner] = sleep_async_slack(log)
         timing_seconds = time.monotonic() - started
 
         # Gate-level benches on the routed netlist
@@ -244,7 +266,7 @@ def main():
     except sequencer_sim.BenchError as error:
         raise SystemExit(f"sequencer_flow.py: routed netlist: {error}")
 
-    for name, value in figures(slack, drc, antenna, gates, sleep).items():
+    for name, value in figures(slack, drc, antenna, gates, sleep, sleep_async).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"sequencer_flow.py: flow {flow_seconds:.0f} s, timing {timing_seconds:.0f} s,"
           f" gate-level benches {bench_seconds:.0f} s")

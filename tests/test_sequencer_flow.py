@@ -171,3 +171,43 @@ def test_sleep_slack_is_printed_for_each_corner():
 def test_bad_sleep_report_fails(log, message):
     with pytest.raises(sequencer_flow.FlowError, match=message):
         sequencer_flow.sleep_slack(sleep_case(log))
+
+
+# ------------------------------------------------------------------------------
+# SLEEP into the power flip-flop's set and clear
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("log, setup, hold, recovery, removal", [
+    ("timing_power_slow.log", 34.1459, 1.1189, 34.5038, 0.7015),
+    ("timing_power_fast.log", 35.3100, 0.4608, 35.3860, 0.3557),
+])
+def test_sleep_async_slack_of_routed_runs(log, setup, hold, recovery, removal):
+    text = sleep_case(log)
+    assert sequencer_flow.sleep_slack(text) == pytest.approx((setup, hold), abs=1e-9)
+    assert sequencer_flow.sleep_async_slack(text) == pytest.approx((recovery, removal), abs=1e-9)
+
+
+def test_sleep_async_slack_is_printed_for_each_corner():
+    sleep_async = {"slow": (34.5038, 0.7015), "fast": (35.386, 0.3557)}
+    found = sequencer_flow.figures({"slow": (1.0, 1.0), "fast": (1.0, 1.0)}, 0, 0, CLEAN_GATES, None, sleep_async)
+    assert found["sleep_recovery_slack_slow_ns"] == pytest.approx(34.5038, abs=1e-9)
+    assert found["sleep_removal_slack_fast_ns"] == pytest.approx(0.3557, abs=1e-9)
+    assert "sleep_setup_slack_slow_ns" not in found
+
+
+def test_timing_session_reports_sleep_by_path_group():
+    script = sequencer_flow.timing_script("a.odb", "b.lib", "c.spef")
+    for check, group, delay in (("setup", "clk", "max"), ("hold", "clk", "min"),
+                                ("recovery", "asynchronous", "max"), ("removal", "asynchronous", "min")):
+        section = script[script.index(f"sleep_{check} begin"):script.index(f"sleep_{check} end")]
+        assert f"-path_group {group} -path_delay {delay} -format end" in section
+
+
+@pytest.mark.parametrize("log, message", [
+    ("timing_sleep_slow.log",          "no complete sleep_recovery section"),
+    ("timing_power_no_removal.log",    "no complete sleep_removal section"),
+    ("timing_power_two_recovery.log",  "2 endpoints give the SLEEP recovery slack"),
+    ("timing_power_garbled.log",       "0 endpoints give the SLEEP removal slack"),
+])
+def test_bad_sleep_async_report_fails(log, message):
+    with pytest.raises(sequencer_flow.FlowError, match=message):
+        sequencer_flow.sleep_async_slack(sleep_case(log))
