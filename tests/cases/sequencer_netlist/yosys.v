@@ -24,83 +24,75 @@ module sequencer(clk, rst_n, sleep, hdr_en, ftr_en, clamp, iso, acc_en, ready);
   wire _02_;
   wire _03_;
   wire _04_;
+  wire _05_;
+  wire _06_;
   wire power_on;
   wire reset_meta;
   wire reset_n;
   wire \step[0] ;
   wire \step_next[0] ;
   wire \step_next[1] ;
-  sky130_fd_sc_hd__clkinv_1 _05_ (
+  sky130_fd_sc_hd__clkinv_1 _07_ (
     .A(sleep),
-    .Y(_00_)
-  );
-  sky130_fd_sc_hd__and2_0 _06_ (
-    .A(sleep),
-    .B(clamp),
-    .X(_02_)
-  );
-  sky130_fd_sc_hd__nand2_1 _07_ (
-    .A(sleep),
-    .B(clamp),
     .Y(_03_)
   );
-  sky130_fd_sc_hd__o21a_1 _08_ (
+  sky130_fd_sc_hd__and2_0 _08_ (
+    .A(sleep),
+    .B(clamp),
+    .X(_01_)
+  );
+  sky130_fd_sc_hd__nand2_1 _09_ (
+    .A(sleep),
+    .B(clamp),
+    .Y(_02_)
+  );
+  sky130_fd_sc_hd__o21a_1 _10_ (
     .A1(clamp),
     .A2(\step[0] ),
     .B1(sleep),
     .X(\step_next[1] )
   );
-  sky130_fd_sc_hd__o21ai_0 _09_ (
+  sky130_fd_sc_hd__o21ai_0 _11_ (
     .A1(clamp),
     .A2(\step[0] ),
     .B1(sleep),
-    .Y(_01_)
+    .Y(_00_)
   );
-  sky130_fd_sc_hd__lpflow_isobufsrc_1 _10_ (
-    .A(sleep),
-    .SLEEP(clamp),
-    .X(\step_next[0] )
+  sky130_fd_sc_hd__nor2b_1 _12_ (
+    .A(clamp),
+    .B_N(sleep),
+    .Y(\step_next[0] )
   );
-  sky130_fd_sc_hd__nand2b_1 _11_ (
-    .A_N(power_on),
+  sky130_fd_sc_hd__nand2b_1 _13_ (
+    .A_N(reset_n),
     .B(sleep),
-    .Y(ftr_en)
+    .Y(_04_)
   );
-  sky130_fd_sc_hd__dfstp_1 _12_ (
+  sky130_fd_sc_hd__dfbbp_1 _14_ (
     .CLK(clk),
     .D(_02_),
+    .Q(power_on),
+    .Q_N(_05_),
+    .RESET_B(_04_),
+    .SET_B(sleep)
+  );
+  sky130_fd_sc_hd__dfstp_1 _15_ (
+    .CLK(clk),
+    .D(_01_),
     .Q(iso),
     .SET_B(reset_n)
   );
-  sky130_fd_sc_hd__dfrtp_1 _13_ (
+  sky130_fd_sc_hd__dfrtp_1 _16_ (
     .CLK(clk),
-    .D(_01_),
+    .D(_00_),
     .Q(acc_en),
     .RESET_B(reset_n)
   );
-  sky130_fd_sc_hd__dfrtp_1 _14_ (
-    .CLK(clk),
-    .D(_00_),
-    .Q(ready),
-    .RESET_B(reset_n)
-  );
-  sky130_fd_sc_hd__dfrtp_1 _15_ (
-    .CLK(clk),
-    .D(_03_),
-    .Q(power_on),
-    .RESET_B(reset_n)
-  );
-  sky130_fd_sc_hd__dfrtp_1 _16_ (
-    .CLK(clk),
-    .D(_04_),
-    .Q(reset_meta),
-    .RESET_B(rst_n)
-  );
   sky130_fd_sc_hd__dfrtp_1 _17_ (
     .CLK(clk),
-    .D(reset_meta),
-    .Q(reset_n),
-    .RESET_B(rst_n)
+    .D(_03_),
+    .Q(ready),
+    .RESET_B(reset_n)
   );
   sky130_fd_sc_hd__dfrtp_1 _18_ (
     .CLK(clk),
@@ -114,11 +106,27 @@ module sequencer(clk, rst_n, sleep, hdr_en, ftr_en, clamp, iso, acc_en, ready);
     .Q(clamp),
     .SET_B(reset_n)
   );
-  sky130_fd_sc_hd__conb_1 _20_ (
-    .HI(_04_)
+  sky130_fd_sc_hd__dfrtp_1 _20_ (
+    .CLK(clk),
+    .D(_06_),
+    .Q(reset_meta),
+    .RESET_B(rst_n)
   );
-  sky130_fd_sc_hd__buf_2 _21_ (
-    .A(ftr_en),
+  sky130_fd_sc_hd__dfrtp_1 _21_ (
+    .CLK(clk),
+    .D(reset_meta),
+    .Q(reset_n),
+    .RESET_B(rst_n)
+  );
+  sky130_fd_sc_hd__conb_1 _22_ (
+    .HI(_06_)
+  );
+  sky130_fd_sc_hd__buf_2 _23_ (
+    .A(power_on),
     .X(hdr_en)
+  );
+  sky130_fd_sc_hd__buf_2 _24_ (
+    .A(power_on),
+    .X(ftr_en)
   );
 endmodule
