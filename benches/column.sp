@@ -258,8 +258,8 @@ Xload_pa_6_wn 0    pa_6 0    0    sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.188
 Rpb_15     pb_near_15 pb_15 312
 Cpb_near_15 pb_near_15 0 35f
 Cpb_15     pb_15      0 35f
-* Both slices hold rows 126 and 127, so PB_15 sees four row drivers of its
-* eight, and two are lumped here.
+* Both slices hold rows 126 and 127, so four of PB_15's eight row drivers are
+* real and the other four are lumped here.
 Xload_pb_15_rp vddp pb_15 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4
 Xload_pb_15_rn 0    pb_15 0    0    sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58 m=4
 Xload_pb_15_wp vddp pb_15 vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4

@@ -20,6 +20,14 @@ FLOPS = ("xseq.n_reset_meta", "xseq.n_reset_n", "xseq.n_step_0_", "xseq.n_power_
          "ready", "acc_en", "clamp", "iso")
 HEADER = "@m.xpsw.xhdr.msky130_fd_pr__pfet_01v8[id]"
 PULLDOWN = "@m.xpsw.xpd.msky130_fd_pr__nfet_01v8[id]"
+PULLDOWN_GATE = "xpsw.pulldown_gate"
+IDLE_LOW_ENABLES = ("we", "sae", "wlen_w", "wlen_r", "pch_b")
+STORAGE = tuple(f"xcell_{row}_{bit}.{node}" for row in (127, 126) for bit in (0, 1) for node in ("q", "qb"))
+
+# Step bounds of the run: the largest time step in a ramp window, and the
+# largest move of a rail or storage node in one step while asleep.
+RAMP_STEP_LIMIT = 50e-12
+SETTLE_MOVE_LIMIT = 0.010
 
 # Sleep entered from an active macro counts only once VDDP has collapsed and
 # VVSS is close to its level.
@@ -29,6 +37,8 @@ VVSS_SETTLED = 0.010
 STEP_NOISE = 1e-5
 # The sequencer's flip-flops settle within this time of the entry edge.
 FLOP_SETTLE = 5e-9
+# ACC_EN must rise within five periods at 25 MHz of HDR_EN in every wake.
+HDR_TO_ACC_LIMIT = 200e-9
 
 
 class BenchError(Exception):
@@ -94,6 +104,18 @@ def crossings(times, values, level, start, stop):
             share = low / (low - high)
             found.append(times[index - 1] + share * (times[index] - times[index - 1]))
     return found
+
+
+def rising(times, values, level, start, stop):
+    """Times at which values rise through level between start and stop."""
+    return [at for at in crossings(times, values, level, start, stop)
+            if value_at(times, values, min(at + 1e-12, times[-1])) > level]
+
+
+def falling(times, values, level, start, stop):
+    """Times at which values fall through level between start and stop."""
+    return [at for at in crossings(times, values, level, start, stop)
+            if value_at(times, values, min(at + 1e-12, times[-1])) < level]
 
 
 def logic_level(voltage, supply):
@@ -209,15 +231,98 @@ def rails_settle(waves, window, supply):
     of VDD, before the first access edge, in s. Rails not settled by that edge are an error."""
     times = vector(waves, "time")
     start, stop = float(window["time_ns"]) * 1e-9, float(window["access_ns"]) * 1e-9
-    rises = crossings(times, vector(waves, "hdr_en"), supply / 2, start - 5e-9, stop)
+    rises = rising(times, vector(waves, "hdr_en"), supply / 2, start - 5e-9, stop)
     if not rises:
         raise BenchError(f"HDR_EN does not rise after {start * 1e9:.1f} ns")
+    rises = rises[-1:]
     vddp, vvss = vector(waves, "vddp"), vector(waves, "vvss")
     if value_at(times, vddp, stop) < (1 - SETTLE_SHARE) * supply or value_at(times, vvss, stop) > SETTLE_SHARE * supply:
         raise BenchError(f"VDDP or VVSS has not settled by the access edge at {stop * 1e9:.1f} ns")
     last = crossings(times, vddp, (1 - SETTLE_SHARE) * supply, rises[0], stop)
     last += crossings(times, vvss, SETTLE_SHARE * supply, rises[0], stop)
     return (max(last) if last else rises[0]) - rises[0]
+
+
+def window_span(times, window):
+    start, stop = float(window["time_ns"]) * 1e-9, float(window["access_ns"]) * 1e-9
+    if not times[0] <= start < stop <= times[-1]:
+        raise BenchError(f"the {window['kind']} window at {start * 1e9:.1f} ns lies outside the run")
+    return start, stop
+
+
+def largest_step(waves, window):
+    """Largest time step of the run inside the window, in s."""
+    times = vector(waves, "time")
+    start, stop = window_span(times, window)
+    inside = [at for at in times if start <= at <= stop]
+    if len(inside) < 2:
+        raise BenchError(f"fewer than two time points in the window at {start * 1e9:.1f} ns")
+    return max(after - before for before, after in zip(inside, inside[1:]))
+
+
+def largest_move(waves, window, names):
+    """Largest change of any named vector from one time point to the next inside the
+    window, in V."""
+    times = vector(waves, "time")
+    start, stop = window_span(times, window)
+    inside = [index for index, at in enumerate(times) if start <= at <= stop]
+    if len(inside) < 2:
+        raise BenchError(f"fewer than two time points in the window at {start * 1e9:.1f} ns")
+    move = 0.0
+    for name in names:
+        values = vector(waves, name)
+        move = max(move, max(abs(values[after] - values[before]) for before, after in zip(inside, inside[1:])))
+    return move
+
+
+def overlap_charge(waves, window):
+    """Charge in C that flows through the header and the VDDP pull-down together over
+    the window, taken as the integral of the smaller of their two currents."""
+    times = vector(waves, "time")
+    points = window_points(times, window)
+    header, pulldown = vector(waves, HEADER), vector(waves, PULLDOWN)
+    both = [min(abs(value_at(times, header, at)), abs(value_at(times, pulldown, at))) for at in points]
+    return sum(0.5 * (first + second) * (after - before)
+               for before, after, first, second in zip(points, points[1:], both, both[1:]))
+
+
+def pulldown_turn_on(waves, window, supply):
+    """HDR_EN falling to the VDDP pull-down's gate rising, both through half the supply,
+    in s; None where the gate does not rise in the window."""
+    times = vector(waves, "time")
+    start, stop = window_span(times, window)
+    falls = falling(times, vector(waves, "hdr_en"), supply / 2, start - 1e-9, stop)
+    if not falls:
+        raise BenchError(f"HDR_EN does not fall after {start * 1e9:.1f} ns")
+    rises = rising(times, vector(waves, PULLDOWN_GATE), supply / 2, falls[0], stop)
+    return rises[0] - falls[0] if rises else None
+
+
+def enable_excursions(waves, window, stop):
+    """Highest excursion of every periphery enable from its idle level, from SLEEP
+    falling to stop, in V: the level of those idle low, and VDDP less LAT."""
+    times = vector(waves, "time")
+    start = float(window["time_ns"]) * 1e-9
+    points = window_points(times, {"kind": "wake", "time_ns": window["time_ns"], "access_ns": f"{stop * 1e9:.6f}"})
+    found = {name: max(value_at(times, vector(waves, name), at) for at in points) for name in IDLE_LOW_ENABLES}
+    vddp, lat = vector(waves, "vddp"), vector(waves, "lat")
+    found["lat"] = max(value_at(times, vddp, at) - value_at(times, lat, at) for at in points)
+    if start >= stop:
+        raise BenchError(f"the wake at {start * 1e9:.1f} ns has no span before its access edge")
+    return found
+
+
+def hdr_to_acc(waves, window, supply, limit):
+    """HDR_EN rising near SLEEP's fall to ACC_EN rising after it, in s."""
+    times = vector(waves, "time")
+    start = float(window["time_ns"]) * 1e-9
+    rises = rising(times, vector(waves, "hdr_en"), supply / 2, start - 5e-9, start + limit)
+    if not rises:
+        raise BenchError(f"HDR_EN does not rise after {start * 1e9:.1f} ns")
+    enables = rising(times, vector(waves, "acc_en"), supply / 2, rises[-1], min(rises[-1] + limit, times[-1]))
+    if not enables:
+        raise BenchError(f"ACC_EN does not rise within {limit * 1e9:.0f} ns of HDR_EN at {rises[-1] * 1e9:.1f} ns")
+    return enables[0] - rises[-1]
 
 
 def settle_remaining(first, second, third):
@@ -299,6 +404,16 @@ def retention_failures(results):
     return failures
 
 
+def step_failures(results):
+    """Reasons why the run's time steps break the bounds that its ramps need."""
+    failures = []
+    if results["max_ramp_step_ps"] > RAMP_STEP_LIMIT * 1e12:
+        failures.append(f"a time step of {results['max_ramp_step_ps']:.1f} ps inside a ramp window")
+    if results.get("max_settle_move_mv", 0.0) > SETTLE_MOVE_LIMIT * 1e3:
+        failures.append(f"a rail or storage node moved {results['max_settle_move_mv']:.1f} mV in one step asleep")
+    return failures
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -310,26 +425,60 @@ def figures(folder, expected_path, supply):
     scenarios = sorted({row["scenario"] for row in rows}, key=int)
     results, errors = {}, 0
     asleep, wordlines, currents, droops, rails, glitches = [], [], [], [], [], []
-    header, overlap, flips = [], [], 0
+    header, pulldown, flips = [], [], 0
+    ramp_steps, settle_moves, overlaps, turn_on, to_access = [], [], {"on": [], "off": []}, [], []
+    excursions = {}
     for scenario in scenarios:
         waves = read_waveforms(os.path.join(folder, f"macro_{scenario}.txt"))
+        times = vector(waves, "time")
         mine = [row for row in rows if row["scenario"] == scenario]
         reads = [row for row in mine if row["kind"] == "read"]
         wrong = wrong_bits(waves, reads, supply)
         errors += wrong
         results[f"errors_{scenario}"] = wrong
         wakes = [row for row in mine if row["kind"] == "wake"]
-        if wakes:
+        ramps = [row for row in mine if row["kind"] == "ramp"]
+        # The wake time counts where a read starts on the wake edge.
+        if wakes and any(row["access_ns"] == wakes[0]["access_ns"] for row in reads):
             seconds = wake_time(waves, wakes[0], reads, supply)
             if seconds is not None:
                 results[f"t_wake_{scenario}_ns"] = seconds * 1e9
-        for window in wakes:
+        for number, window in enumerate(wakes, start=1):
             current, droop = wake_supply(waves, window, supply)
             currents.append(current)
             droops.append(droop)
             rails.append(rails_settle(waves, window, supply))
             header.append(peak_current(waves, HEADER, [window]))
-            overlap.append(peak_current(waves, PULLDOWN, [window]))
+            pulldown.append(peak_current(waves, PULLDOWN, [window]))
+            seconds = hdr_to_acc(waves, window, supply, HDR_TO_ACC_LIMIT)
+            results[f"t_hdr_acc_{scenario}_{number}_ns"] = seconds * 1e9
+            to_access.append(seconds)
+            start = float(window["time_ns"]) * 1e-9
+            ramp = next((row for row in ramps if abs(float(row["time_ns"]) * 1e-9 - start) < 2e-9), None)
+            if ramp is None:
+                raise BenchError(f"the wake at {start * 1e9:.1f} ns has no ramp window")
+            stop = min(float(ramp["access_ns"]), float(window["access_ns"])) * 1e-9
+            for name, level in enable_excursions(waves, window, stop).items():
+                excursions[name] = max(excursions.get(name, level), level)
+        for window in ramps:
+            ramp_steps.append(largest_step(waves, window))
+            edges = window["label"].split("_")
+            if not edges or any(edge not in ("on", "off") for edge in edges):
+                raise BenchError(f"ramp window at {window['time_ns']} ns has no switch edge label")
+            overlaps[edges[0]].append(overlap_charge(waves, window))
+            if window["label"] == "off":
+                seconds = pulldown_turn_on(waves, window, supply)
+                if seconds is None:
+                    raise BenchError(f"the VDDP pull-down does not turn on after {window['time_ns']} ns")
+                turn_on.append(seconds)
+        for window in (row for row in mine if row["kind"] == "settle"):
+            settle_moves.append(largest_move(waves, window, ["vddp", "vvss", *STORAGE]))
+        for window in (row for row in mine if row["kind"] == "pulse"):
+            points = window_points(times, window)
+            results["hdr_en_pulse_min_mv"] = min(value_at(times, vector(waves, "hdr_en"), at) for at in points) * 1e3
+            vddp = vector(waves, "vddp")
+            before = value_at(times, vddp, points[0])
+            results["vddp_pulse_dip_mv"] = max(before - value_at(times, vddp, at) for at in points) * 1e3
         for window in (row for row in mine if row["kind"] == "asleep"):
             asleep.append(highest_q(waves, window))
             wordlines.append(highest(waves, window, WORDLINES))
@@ -345,6 +494,8 @@ def figures(folder, expected_path, supply):
         raise BenchError(f"{expected_path} has no asleep window")
     if not currents:
         raise BenchError(f"{expected_path} has no wake")
+    if not ramp_steps:
+        raise BenchError(f"{expected_path} has no ramp window")
     if not any(row["kind"] == "retention" for row in rows):
         raise BenchError(f"{expected_path} has no sleep entered from an active macro")
     results["q_asleep_mv"] = max(asleep) * 1e3
@@ -353,7 +504,18 @@ def figures(folder, expected_path, supply):
     results["vdd_droop_mv"] = max(droops) * 1e3
     results["t_rails_ns"] = max(rails) * 1e9
     results["i_header_peak_ma"] = max(header) * 1e3
-    results["i_pulldown_overlap_ua"] = max(overlap) * 1e6
+    results["i_pulldown_wake_peak_ua"] = max(pulldown) * 1e6
+    results["t_hdr_acc_ns"] = min(to_access) * 1e9
+    for edge, charges in overlaps.items():
+        if charges:
+            results[f"q_overlap_{'wake' if edge == 'on' else 'entry'}_fc"] = max(charges) * 1e15
+    if turn_on:
+        results["t_pulldown_on_ns"] = max(turn_on) * 1e9
+    for name, level in excursions.items():
+        results[f"wake_{name}_mv"] = level * 1e3
+    results["max_ramp_step_ps"] = max(ramp_steps) * 1e12
+    if settle_moves:
+        results["max_settle_move_mv"] = max(settle_moves) * 1e3
     results["flop_changes"] = flips
     if glitches:
         height, width = max(glitches)
@@ -383,7 +545,7 @@ def main(argv=None):
         print(f"macro_check: no {', '.join(missing)}: the first read after wake was wrong or a window is missing",
               file=sys.stderr)
         return 1
-    failures = retention_failures(results)
+    failures = retention_failures(results) + step_failures(results)
     for failure in failures:
         print(f"macro_check: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -27,6 +27,25 @@ SETTLE_NS = 5.0
 EARLY_SLEEP_NS = 20e3
 DEEP_SLEEP_NS = 300e6
 
+# Time step bounds. Each edge of HDR_EN and FTR_EN opens a ramp window in
+# which the step stays under RAMP_STEP_PS, and a sleep after it is paced so
+# that the step stays near a share of the time since entry: SETTLE_SHARE_EARLY
+# while VDDP collapses through the pull-down (a time constant of 15 to 40 ns)
+# and SETTLE_SHARE once only VVSS moves. A pacer, a sine on a capacitor whose
+# phase a PWL source advances, bounds the step by its truncation error, with
+# steps of up to 0.21 of its period in the macro bench, at a third of the
+# points of breakpoints every 50 ps, because the step restarts from a tenth
+# after every breakpoint. benches/macro_check.py refuses a run whose steps
+# break either bound.
+RAMP_WINDOW_NS = 50.0
+RAMP_STEP_PS = 50.0
+SETTLE_SHARE_EARLY = 0.004
+SETTLE_EARLY_NS = 1000.0
+SETTLE_SHARE = 0.01
+PACE_STEP_SHARE = 0.21
+PACE_MARGIN = 0.9
+SETTLE_SEGMENT = 1.5
+
 
 @dataclass
 class Cycle:
@@ -92,6 +111,11 @@ def main_sequence():
         read(fast, 127, "first read after a short sleep"),
         read(fast, 126),
         idle(fast),
+        idle(fast, sleep=1, note="SLEEP pulse of three periods while awake and idle"),
+        idle(fast, sleep=1),
+        idle(fast, sleep=1),
+        read(fast, 126, "first read after the SLEEP pulse"),
+        idle(fast),
     ]
     return cycles
 
@@ -107,16 +131,15 @@ def sleep_entry(period, asleep_ns, label):
 
 
 def retention_from_active():
-    """Deep sleep, wake at 25 MHz straight into a read, then words written while awake
-    and read back after a sleep of 20 us and after a deep sleep, both entered from the
-    active macro."""
+    """Deep sleep left by a reset released with SLEEP low at 25 MHz, then words written
+    while awake and read back after a sleep of 20 us and after a deep sleep, both
+    entered from the active macro."""
     fast = 40.0
     return [
-        idle(fast, sleep=1, reset=0, note="reset held"),
-        idle(fast, sleep=1, note="reset released"),
-        idle(fast, sleep=1),
-        idle(fast, sleep=1, note="asleep, SLEEP falls after this edge"),
-        read(fast, 127, "first read after deep sleep at 25 MHz"),
+        idle(fast, sleep=1, reset=0, note="reset held asleep"),
+        idle(fast, sleep=0, note="reset released with SLEEP low"),
+        idle(fast),
+        read(fast, 127, "first read after a reset released with SLEEP low"),
         write(fast, 126, 0xF00F),
         read(fast, 126),
         read(fast, 127),
@@ -157,24 +180,115 @@ def asleep_windows(cycles, times):
         elif not cycle.sleep and first is not None:
             if first == 0:
                 windows.append((0.0, times[index - 1] + 1.0))
-            elif index - first >= 3:
+            elif index - first >= 3 and times[first + 2] + SETTLE_NS < times[index - 1] + 1.0:
                 windows.append((times[first + 2] + SETTLE_NS, times[index - 1] + 1.0))
             first = None
     return windows
+
+
+def power_edges(cycles, times):
+    """(time in ns, level) of every change of HDR_EN and FTR_EN: SLEEP falling turns
+    them on at once, and they turn off on the edge whose next step is asleep while
+    SLEEP is high, or when RST_N falls with SLEEP high."""
+    found = []
+    power = not cycles[0].sleep
+    step, held = 3, 0
+    for index, cycle in enumerate(cycles):
+        changed = times[index - 1] + 1.0 if index else 0.0
+        if not cycle.reset and power and cycle.sleep:
+            found.append((changed, 0))
+            power = False
+        if not cycle.sleep and not power:
+            found.append((changed, 1))
+            power = True
+        if not cycle.reset:
+            step, held = 3, RESET_HOLD_EDGES
+            continue
+        if held:
+            held -= 1
+        else:
+            step = min(step + 1, 3) if cycle.sleep else 0
+        if cycle.sleep and step == 3 and power:
+            found.append((times[index], 0))
+            power = False
+    return found
+
+
+def step_windows(cycles, times, end):
+    """Ramp windows (start, stop, the switch edges in them) after every switch edge,
+    and settling windows (start, stop) after every switch turn-off until the next
+    turn-on, all in ns."""
+    switched = power_edges(cycles, times)
+    ramps = []
+    for at, level in switched:
+        stop = min(at + RAMP_WINDOW_NS, end)
+        if ramps and at <= ramps[-1][1]:
+            ramps[-1] = (ramps[-1][0], stop, ramps[-1][2] + "_" + ("on" if level else "off"))
+        else:
+            ramps.append((at, stop, "on" if level else "off"))
+    settles = []
+    for (at, level), later in zip(switched, switched[1:] + [(end, 1)]):
+        if level == 0 and later[0] - at > RAMP_WINDOW_NS:
+            settles.append((at, later[0]))
+    return ramps, settles
+
+
+def pacer_phase(ramps, settles, fast_step_ps=RAMP_STEP_PS, scale=1.0):
+    """Corners (time in ns, phase in rad) of the pacer's phase. Within a ramp window the
+    phase turns at the rate that holds the step under fast_step_ps; through a settling
+    window, in segments that grow by SETTLE_SEGMENT, at the rate that holds it near its
+    share of the time since the switches turned off, times scale; elsewhere it stands."""
+    def period_ns(step_ns):
+        return step_ns * PACE_MARGIN / PACE_STEP_SHARE
+
+    spans = [(start, stop, period_ns(fast_step_ps * 1e-3)) for start, stop, _ in ramps]
+    for start, stop in settles:
+        since = RAMP_WINDOW_NS
+        while start + since < stop:
+            early = since < SETTLE_EARLY_NS
+            until = min(since * SETTLE_SEGMENT, SETTLE_EARLY_NS if early else math.inf, stop - start)
+            share = SETTLE_SHARE_EARLY if early else SETTLE_SHARE
+            spans.append((start + since, start + until, period_ns(scale * share * since)))
+            since = until
+    spans.sort()
+    corners, phase = [(0.0, 0.0)], 0.0
+    for start, stop, period in spans:
+        start = max(start, corners[-1][0])
+        if stop <= start:
+            continue
+        if start > corners[-1][0]:
+            corners.append((start, phase))
+        phase += 2 * math.pi * (stop - start) / period
+        corners.append((stop, phase))
+    return corners
+
+
+# The reset synchroniser holds the sequencer asleep for two edges after RST_N rises.
+RESET_HOLD_EDGES = 2
 
 
 def check_protocol(cycles):
     """Accesses only where the sequencer allows them, and CLK stops only where the pins allow."""
     awake = False
     entry_edges = 0
+    held = 0
     for index, cycle in enumerate(cycles):
         awake_before = awake
-        if cycle.sleep:
+        if not cycle.reset:
+            held = RESET_HOLD_EDGES
+            awake, entry_edges = False, 3
+            access_allowed = False
+        elif held:
+            held -= 1
+            awake, entry_edges = False, 3
+            access_allowed = False
+        elif cycle.sleep:
             entry_edges = entry_edges + 1 if not awake_before and entry_edges else 1
             awake = False
+            access_allowed = awake_before and entry_edges == 1
         else:
             awake, entry_edges = True, 0
-        access_allowed = (not cycle.sleep) or (awake_before and entry_edges == 1)
+            access_allowed = True
         if cycle.op != "idle" and not access_allowed:
             raise ValueError(f"cycle {index}: {cycle.op} while the macro is not awake")
         if cycle.stop_ns and not (cycle.sleep and entry_edges >= 3):
@@ -280,6 +394,26 @@ def stop_time(end_ns):
     2.00065e+06n as 2.00065e+06, dropping the scale after an exponent."""
     step = 10.0 ** (math.floor(math.log10(end_ns)) - 5)
     return math.ceil(round(end_ns / step, 6)) * step
+
+
+def pacer_lines(windows):
+    """The pacer: a phase source a scenario, of which the B source takes the running
+    scenario's, so that the sine turns only in that scenario's windows. The other
+    scenario's few phase corners are breakpoints only."""
+    lines = ["* Step pacer. The phase of the running scenario turns the sine on Cpace",
+             "* fast in every ramp window and slowly through every sleep."]
+    for number, (ramps, settles) in windows.items():
+        corners = pacer_phase(ramps, settles)
+        points = [f"{time:.3f}n {phase:.4f}" for time, phase in corners]
+        lines.append(f"Vpace_phase_{number} pace_phase_{number} 0 PWL({points[0]}")
+        lines += [f"+ {' '.join(points[start:start + 6])}" for start in range(1, len(points), 6)]
+        lines.append("+ )")
+    choice = f"v(pace_phase_{len(windows)})"
+    for number in sorted(windows)[-2::-1]:
+        choice = f"({{scenario}} == {number} ? v(pace_phase_{number}) : {choice})"
+    lines.append(f"Bpace pace 0 V = sin({choice})")
+    lines.append("Cpace pace 0 1p")
+    return lines
 
 
 def pwl(points):
@@ -411,6 +545,8 @@ def write_outputs(include_path, slice_path, expected_path):
              "* Host sources of every scenario, chosen by the parameter scenario."]
     for number, (_, _, end, _) in built.items():
         lines.append(f".csparam stop_{number} = {stop_time(end):.3f}n")
+    lines += pacer_lines({number: step_windows(cycles, times, end)
+                          for number, (cycles, times, end, _) in built.items()})
     for name in built[1][3]:
         for number, (_, _, _, sources) in built.items():
             lines.append(f"Vhost_{name}_{number} host_{name}_{number} 0 {pwl(sources[name])}")
@@ -428,7 +564,7 @@ def write_outputs(include_path, slice_path, expected_path):
         expected.write("# macro_expected.csv: generated by benches/macro_parts.py; do not edit\n")
         table = csv.writer(expected)
         table.writerow(["scenario", "kind", "time_ns", "word", "access_ns", "label", "note"])
-        for number, (cycles, times, _, _) in built.items():
+        for number, (cycles, times, end, _) in built.items():
             for capture, word, note, access in expected_reads(cycles, times):
                 table.writerow([number, "read", f"{capture:.3f}", f"{word:04x}", f"{access:.3f}", "", note])
             for start, stop in asleep_windows(cycles, times):
@@ -444,6 +580,17 @@ def write_outputs(include_path, slice_path, expected_path):
                 if "Q glitch" in cycle.note:
                     table.writerow([number, "glitch", f"{times[index]:.3f}", "", f"{times[index + 1]:.3f}", "",
                                     "Q between the edges of a read of 0 after a read of 0"])
+            ramps, settles = step_windows(cycles, times, end)
+            for start, stop, label in ramps:
+                table.writerow([number, "ramp", f"{start:.3f}", "", f"{stop:.3f}", label,
+                                "a switch edge, the step held under the ramp bound"])
+            for start, stop in settles:
+                table.writerow([number, "settle", f"{start + RAMP_WINDOW_NS:.3f}", "", f"{stop:.3f}", "",
+                                "asleep, no rail or storage node may move far in one step"])
+            for index, cycle in enumerate(cycles):
+                if cycle.note.startswith("SLEEP pulse"):
+                    table.writerow([number, "pulse", f"{times[index] - cycles[index - 1].period_ns / 2:.3f}", "",
+                                    f"{times[index + 4]:.3f}", "", "SLEEP pulse while awake, HDR_EN and VDDP"])
             for label, entry, wake in retention_rows(cycles, times):
                 table.writerow([number, "retention", f"{wake:.3f}", "", f"{entry:.3f}", label,
                                 "CLK restarts, entry edge 2 as access time"])

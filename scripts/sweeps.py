@@ -72,9 +72,10 @@ CROSSING_BENCHES = {
     "hold": ("hnm_mv", "vvss_mv"),
     "sleep": ("i_sleep_na", "drift_mv", "vvss_mv", "vddp_mv"),
 }
-# The macro bench is long, so it runs where the input-latch race is closest.
-MACRO_CROSSING = "ff 0 C 1.98 V"
-MACRO_FIGURES = ("errors", "t_wake_ns", "q_asleep_mv", "wl_asleep_mv")
+# The macro bench runs at every crossing, with its deep sleep.
+MACRO_FIGURES = ("errors", "errors_1", "errors_2", "t_wake_ns", "t_hdr_acc_ns", "t_rails_ns", "q_asleep_mv",
+                 "wl_asleep_mv", "flop_changes", "max_ramp_step_ps", "max_settle_move_mv", "vvss_deep_mv",
+                 "t_vvss_settle_us")
 
 
 def crossings():
@@ -82,8 +83,7 @@ def crossings():
     for label, corner, temp, vdd in CROSSING_POINTS:
         for bench, figures in CROSSING_BENCHES.items():
             points.append(Point(label, bench, corner, {"temp": temp, "vdd": vdd}, figures))
-        if label == MACRO_CROSSING:
-            points.append(Point(label, "macro", corner, {"temp": temp, "vdd": vdd}, MACRO_FIGURES))
+        points.append(Point(label, "macro", corner, {"temp": temp, "vdd": vdd}, MACRO_FIGURES))
     return points
 
 
@@ -142,6 +142,17 @@ def run_logs(folder, bench):
     return texts
 
 
+def check_messages(folder, bench):
+    """Lines in which a bench's own check says why it failed, from every post log."""
+    base = os.path.join(folder, "spec", bench)
+    found = []
+    for point in sorted(os.listdir(base)) if os.path.isdir(base) else []:
+        path = os.path.join(base, point, "post.log")
+        if os.path.exists(path):
+            found += [line.strip() for line in open(path, errors="replace") if line.startswith(f"{bench}_check:")]
+    return found
+
+
 def row_verdicts(text):
     """{row: status} from the lines that `signoff sim` prints for each row."""
     return {match[1]: match[2] for match in map(ROW.match, text.splitlines()) if match}
@@ -189,7 +200,9 @@ def summarise(point, out, printed, returncode):
                 figures[f"{name}_min"] = min(values)
         figures["samples"] = len(runs)
     if returncode and not missed:
-        return "failed", figures, f"signoff sim exited {returncode}" + (f"; no {', '.join(absent)}" if absent else "")
+        causes = check_messages(out, point.bench)
+        return "failed", figures, "; ".join([f"signoff sim exited {returncode}", *causes,
+                                             *([f"no {', '.join(absent)}"] if absent else [])])
     note = "; ".join(filter(None, [f"missed {', '.join(missed)}" if missed else "",
                                    f"no {', '.join(absent)}" if absent else ""]))
     return ("missed" if missed or absent else "met"), figures, note

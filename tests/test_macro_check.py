@@ -81,7 +81,7 @@ def test_worst_wake_in_either_order(case):
 def test_header_and_pulldown_currents_at_wake():
     results = figures("good")
     assert results["i_header_peak_ma"] == pytest.approx(1.8, abs=0.01)
-    assert results["i_pulldown_overlap_ua"] == pytest.approx(20.0, abs=0.01)
+    assert results["i_pulldown_wake_peak_ua"] == pytest.approx(20.0, abs=0.01)
     assert results["i_pulldown_awake_pa"] == pytest.approx(5.0, abs=0.01)
 
 
@@ -89,7 +89,7 @@ def test_header_and_pulldown_currents_at_wake():
 def test_worst_header_and_overlap_in_either_order(case):
     results = figures(case)
     assert results["i_header_peak_ma"] == pytest.approx(4.5, abs=0.01)
-    assert results["i_pulldown_overlap_ua"] == pytest.approx(50.0, abs=0.01)
+    assert results["i_pulldown_wake_peak_ua"] == pytest.approx(50.0, abs=0.01)
 
 
 def test_rails_settle_from_hdr_en_rising():
@@ -100,6 +100,99 @@ def test_rails_settle_from_hdr_en_rising():
 def test_rails_not_settled_by_the_access_edge_fail():
     with pytest.raises(macro_check.BenchError, match="settled"):
         figures("rails_late")
+
+
+# ------------------------------------------------------------------------------
+# Mode changes: switch overlap, enables, HDR_EN to ACC_EN, SLEEP pulse
+# ------------------------------------------------------------------------------
+def test_overlap_charge_and_pulldown_turn_on():
+    results = figures("good")
+    # Pull-down 20 uA against the header's 1.8 mA at 11 ns, 5 pA 40 ps later
+    assert results["q_overlap_wake_fc"] == pytest.approx(0.4, rel=0.01)
+    assert results["q_overlap_entry_fc"] < 1e-4
+    # HDR_EN falls from 1.8 V to 0.3 V in 40 ps, through 0.9 V at 95.024 ns, and the
+    # pull-down gate rises through it at 95.10 ns
+    assert results["t_pulldown_on_ns"] == pytest.approx(0.076, abs=1e-4)
+
+
+def test_hdr_en_to_acc_en_and_the_sleep_pulse():
+    results = figures("good")
+    # HDR_EN at half supply at 10.5 ns, ACC_EN at 35 ns
+    assert results["t_hdr_acc_1_1_ns"] == pytest.approx(24.5, abs=1e-3)
+    assert results["t_hdr_acc_ns"] == pytest.approx(24.5, abs=1e-3)
+    assert results["hdr_en_pulse_min_mv"] == pytest.approx(300.0, abs=0.1)
+    assert results["vddp_pulse_dip_mv"] == pytest.approx(50.0, abs=0.1)
+
+
+@pytest.mark.parametrize("case", ["mode_first", "mode_second"])
+def test_worst_mode_change_in_either_order(case):
+    results = figures(case)
+    assert results["wake_we_mv"] == pytest.approx(300.0, abs=0.1)
+    assert results["wake_sae_mv"] == pytest.approx(0.0, abs=0.1)
+    assert results["wake_lat_mv"] == pytest.approx(200.0, abs=0.1)
+    assert results["q_overlap_wake_fc"] == pytest.approx(1.0, rel=0.01)
+    # ACC_EN at 35 ns in one wake and 40.5 ns in the other
+    assert results["t_hdr_acc_ns"] == pytest.approx(24.5, abs=1e-3)
+    assert max(results["t_hdr_acc_1_1_ns"], results["t_hdr_acc_2_1_ns"]) == pytest.approx(30.0, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Step bounds
+# ------------------------------------------------------------------------------
+def test_step_bounds_of_a_clean_run():
+    results = figures("good")
+    assert results["max_ramp_step_ps"] == pytest.approx(40.0, abs=0.01)
+    # VVSS rises 0.4 V * (exp(-4.5) - exp(-4.55)) in the first step of the window
+    assert results["max_settle_move_mv"] == pytest.approx(400 * (math.exp(-4.5) - math.exp(-4.55)), rel=0.01)
+    assert macro_check.step_failures(results) == []
+
+
+def test_coarse_ramp_window_fails(tmp_path, monkeypatch, capsys):
+    expected = tmp_path / "expected.csv"
+    with open(os.path.join(CASES, "expected.csv")) as source:
+        expected.write_text(source.read().replace("2,ramp,11.000,,11.200,on", "2,ramp,11.000,,30.000,on"))
+    results = macro_check.figures(os.path.join(CASES, "good"), str(expected), 1.8)
+    # The widest step from 11.2 ns is the 8.8 ns to 20 ns
+    assert results["max_ramp_step_ps"] == pytest.approx(8800.0, abs=0.1)
+    assert any("ramp window" in failure for failure in macro_check.step_failures(results))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", os.path.join(CASES, "good"))
+    assert macro_check.main([str(expected)]) == 1
+    assert "ramp window" in capsys.readouterr().err
+
+
+def test_fast_settling_in_one_step_fails(tmp_path):
+    expected = tmp_path / "expected.csv"
+    with open(os.path.join(CASES, "expected.csv")) as source:
+        expected.write_text(source.read().replace("3,settle,1000000.000,", "3,settle,100000.000,"))
+    results = macro_check.figures(os.path.join(CASES, "good"), str(expected), 1.8)
+    # VDDP falls 1.8 V * (1 - exp(-0.1)) in the first 10 us after entry
+    assert results["max_settle_move_mv"] == pytest.approx(1800 * (1 - math.exp(-0.1)), rel=0.001)
+    assert any("moved" in failure for failure in macro_check.step_failures(results))
+
+
+def test_missing_ramp_window_fails(tmp_path):
+    expected = tmp_path / "expected.csv"
+    with open(os.path.join(CASES, "expected.csv")) as source:
+        expected.write_text("".join(line for line in source if ",ramp," not in line))
+    with pytest.raises(macro_check.BenchError, match="ramp window"):
+        macro_check.figures(os.path.join(CASES, "good"), str(expected), 1.8)
+
+
+def test_ramp_window_without_edge_label_fails(tmp_path):
+    expected = tmp_path / "expected.csv"
+    with open(os.path.join(CASES, "expected.csv")) as source:
+        expected.write_text(source.read().replace("95.200,off,", "95.200,,"))
+    with pytest.raises(macro_check.BenchError, match="label"):
+        macro_check.figures(os.path.join(CASES, "good"), str(expected), 1.8)
+
+
+def test_pulldown_that_never_turns_on_fails(tmp_path):
+    expected = tmp_path / "expected.csv"
+    with open(os.path.join(CASES, "expected.csv")) as source:
+        expected.write_text(source.read().replace("1,ramp,95.000,,95.200,off", "1,ramp,95.000,,95.060,off"))
+    with pytest.raises(macro_check.BenchError, match="pull-down"):
+        macro_check.figures(os.path.join(CASES, "good"), str(expected), 1.8)
 
 
 # ------------------------------------------------------------------------------

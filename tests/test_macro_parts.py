@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import csv
+import math
 import importlib.util
 import os
 import subprocess
@@ -122,3 +123,95 @@ def test_committed_row_decoder_is_regenerated_unchanged(tmp_path):
     subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "row_decoder.py"), str(output)], check=True)
     with open(os.path.join(ROOT, "cells", "row_decoder.spice")) as committed:
         assert output.read_text() == committed.read()
+
+
+# ------------------------------------------------------------------------------
+# Switch edges and step bounds
+# ------------------------------------------------------------------------------
+def test_switch_edges_of_a_wake_an_entry_and_a_reset_with_sleep_low():
+    period = 40.0
+    cycles = [macro_parts.idle(period, sleep=1, reset=0),
+              macro_parts.idle(period, sleep=0),
+              macro_parts.idle(period),
+              macro_parts.read(period, 127),
+              macro_parts.idle(period, sleep=1),
+              macro_parts.idle(period, sleep=1),
+              macro_parts.idle(period, sleep=1),
+              macro_parts.idle(period, sleep=0),
+              macro_parts.idle(period)]
+    macro_parts.check_protocol(cycles)
+    times, _ = macro_parts.edges(cycles)
+    # On when SLEEP falls 1 ns after edge 0, off on entry edge 2 (edge 6), on again
+    # when SLEEP falls 1 ns after it
+    assert macro_parts.power_edges(cycles, times) == [(times[0] + 1.0, 1), (times[6], 0), (times[6] + 1.0, 1)]
+
+
+def test_reset_with_sleep_high_turns_the_switches_off():
+    period = 40.0
+    cycles = [macro_parts.idle(period, sleep=1, reset=0), macro_parts.idle(period, sleep=1),
+              macro_parts.idle(period, sleep=1), macro_parts.idle(period, sleep=0),
+              macro_parts.idle(period), macro_parts.idle(period, sleep=1, reset=0), macro_parts.idle(period, sleep=1)]
+    times, _ = macro_parts.edges(cycles)
+    assert macro_parts.power_edges(cycles, times) == [(times[2] + 1.0, 1), (times[4] + 1.0, 0)]
+
+
+def test_read_during_the_reset_synchroniser_is_refused():
+    period = 40.0
+    early = [macro_parts.idle(period, sleep=1, reset=0), macro_parts.idle(period, sleep=0),
+             macro_parts.read(period, 127), macro_parts.idle(period)]
+    with pytest.raises(ValueError, match="not awake"):
+        macro_parts.check_protocol(early)
+    on_time = [macro_parts.idle(period, sleep=1, reset=0), macro_parts.idle(period, sleep=0),
+               macro_parts.idle(period), macro_parts.read(period, 127), macro_parts.idle(period)]
+    macro_parts.check_protocol(on_time)
+
+
+def test_ramp_windows_merge_and_settling_runs_to_the_wake():
+    period = 40.0
+    cycles = [macro_parts.idle(period, sleep=1, reset=0), macro_parts.idle(period, sleep=0),
+              macro_parts.idle(period), macro_parts.idle(period),
+              macro_parts.idle(period, sleep=1), macro_parts.idle(period, sleep=1),
+              macro_parts.idle(period, sleep=1, stop_ns=1000.0), macro_parts.idle(period, sleep=1),
+              macro_parts.idle(period, sleep=0),
+              macro_parts.idle(period, sleep=1), macro_parts.idle(period, sleep=1), macro_parts.idle(period, sleep=1),
+              macro_parts.idle(period, sleep=0), macro_parts.idle(period)]
+    macro_parts.check_protocol(cycles)
+    times, end = macro_parts.edges(cycles)
+    ramps, settles = macro_parts.step_windows(cycles, times, end)
+    window = macro_parts.RAMP_WINDOW_NS
+    # Woken by the reset released with SLEEP low, asleep from entry edge 2 (edge 6)
+    # until SLEEP falls after edge 7, and a pulse whose entry and wake share a window
+    assert ramps == [(51.0, 51.0 + window, "on"),
+                     (times[6], times[6] + window, "off"),
+                     (times[7] + 1.0, times[7] + 1.0 + window, "on"),
+                     (times[11], times[11] + 1.0 + window, "off_on")]
+    assert settles == [(times[6], times[7] + 1.0)]
+
+
+def test_pacer_rate_holds_the_step_in_ramps_and_sleeps():
+    ramps = [(100.0, 150.0, "off")]
+    settles = [(100.0, 100100.0)]
+    corners = macro_parts.pacer_phase(ramps, settles, fast_step_ps=50.0)
+    rates = [(t0, (p1 - p0) / (t1 - t0)) for (t0, p0), (t1, p1) in zip(corners, corners[1:]) if t1 > t0]
+    share, margin = macro_parts.PACE_STEP_SHARE, macro_parts.PACE_MARGIN
+    # Still before the ramp, then the period whose steps stay under 50 ps
+    assert rates[0][1] == 0.0
+    assert 2 * math.pi / rates[1][1] == pytest.approx(0.05 * margin / share, rel=1e-6)
+    # Through the sleep each segment's step is a share of its start since the
+    # edge: the early share until 1 us, the later one after
+    for start, rate in rates[2:]:
+        since = start - 100.0
+        wanted = (macro_parts.SETTLE_SHARE_EARLY if since < macro_parts.SETTLE_EARLY_NS
+                  else macro_parts.SETTLE_SHARE) * since
+        assert 2 * math.pi / rate == pytest.approx(wanted * margin / share, rel=1e-6)
+    assert rates[2][0] == pytest.approx(150.0)
+    assert any(start - 100.0 == pytest.approx(macro_parts.SETTLE_EARLY_NS) for start, _ in rates)
+    assert corners[-1][0] == pytest.approx(100100.0)
+
+
+def test_halved_bounds_double_the_pacer_rate():
+    ramps, settles = [(0.0, 50.0, "on")], [(100.0, 10000.0)]
+    normal = macro_parts.pacer_phase(ramps, settles, 50.0, 1.0)
+    halved = macro_parts.pacer_phase(ramps, settles, 25.0, 0.5)
+    assert [time for time, _ in halved] == [time for time, _ in normal]
+    assert [phase for _, phase in halved] == pytest.approx([2 * phase for _, phase in normal])

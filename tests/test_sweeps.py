@@ -52,6 +52,17 @@ def test_missed_row_is_reported_not_failed():
     assert status == "missed" and "retention_hnm" in note
 
 
+def test_failed_post_check_is_recorded_with_its_cause(tmp_path):
+    run = tmp_path / "spec" / "macro" / "ff_hot_vdd_1.62"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("errors = 0\n")
+    (run / "post.log").write_text("errors = 0\nmacro_check: a time step of 61.0 ps inside a ramp window\n")
+    point = sweeps.Point("ff 70 C 1.62 V", "macro", "ff_hot", {"temp": 70, "vdd": 1.62}, ("errors",))
+    status, figures, note = sweeps.summarise(point, str(tmp_path), "", 1)
+    assert status == "failed" and figures == {"errors": 0.0}
+    assert "exited 1" in note and "61.0 ps inside a ramp window" in note
+
+
 def test_garbled_run_is_failed():
     point = sweeps.Point("tt", "sleep", "tt", {}, ("i_sleep_na", "i_array_na"))
     status, figures, _ = sweeps.summarise(point, os.path.join(CASES, "garbled"), "", 0)
@@ -63,7 +74,7 @@ def test_crossings_reach_both_ends_of_each_range():
     temps = {point.at["temp"] for point in points}
     supplies = {point.at["vdd"] for point in points}
     assert temps == {0, 70} and supplies == {1.62, 1.98}
-    assert [point.label for point in points if point.bench == "macro"] == ["ff 0 C 1.98 V"]
+    assert [point.label for point in points if point.bench == "macro"] == [label for label, *_ in sweeps.CROSSING_POINTS]
 
 
 def test_margin_curve_covers_supply_and_temperature_at_three_processes():
