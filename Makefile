@@ -13,7 +13,7 @@ SC_HD    := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 LIBERTY  := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl decoder bench-parts test unit signoff clean sleep-curve crossings hold-spread margin-curve datasheet header-leakage
+.PHONY: all setup rtl decoder bench-parts test unit signoff clean sleep-curve crossings hold-spread margin-curve datasheet header-leakage race-margin
 
 all: rtl layout
 
@@ -110,6 +110,44 @@ header-leakage:
 	    grep -q "^gmin_change_pct" build/header_leakage/$$1.log || { echo "$$1: no table"; exit 1; }; \
 	    sed -n '/^Index/,/^gmin_change_pct/p' build/header_leakage/$$1.log; \
 	done
+
+# The runs without the LAT gating simulate a scratch copy of the tree with the
+# test change applied, so the product's cells are never patched.
+RACE_OUT     ?= build/race_margin
+RACE_RUNS    := ff_hot:70:1.98:corner ff_hot:0:1.98:crossing
+RACE_FIGURES := threshold_mv race_margin_127_126_ns race_margin_126_127_ns race_margin_ns new_wwl_pulse_ns new_rwl_pulse_ns
+
+race-margin: setup all
+	rm -rf $(RACE_OUT)
+	mkdir -p $(RACE_OUT)/tree
+	tar --exclude=./.git --exclude=./$(RACE_OUT) -cf - . | tar -xf - -C $(RACE_OUT)/tree
+	patch -s -p1 -d $(RACE_OUT)/tree < tests/cases/decoder/lat_gating_removed.patch
+	@out=$(abspath $(RACE_OUT)); table=$$out/race_margin.csv; \
+	echo "corner,temp,vdd,gating,status,$$(echo $(RACE_FIGURES) | tr ' ' ,),cause" > $$table; \
+	for run in $(RACE_RUNS); do \
+	    set -- $$(echo $$run | tr : ' '); \
+	    at=; [ $$4 = corner ] || at="--at temp=$$2 --at vdd=$$3"; \
+	    for gating in on off; do \
+	        name=$$1_$${2}C_$$3V_gating_$$gating; tree=.; [ $$gating = on ] || tree=$$out/tree; \
+	        echo "== decoder at $$1, $$2 C, $$3 V, LAT gating $$gating"; \
+	        (cd $$tree && signoff sim signoff/becwell.toml decoder --corner $$1 $$at -j 1 --out $$out/$$name) > $$out/$$name.txt 2>&1; \
+	        status=$$?; cat $$out/$$name.txt; \
+	        post=$$(ls $$out/$$name/spec/decoder/*/post.log 2>/dev/null | head -1); \
+	        row="$$1,$$2,$$3,$$gating"; values=; missing=; \
+	        for figure in $(RACE_FIGURES); do \
+	            value=$$( [ -n "$$post" ] && sed -n "s/^$$figure = \([-+0-9.eE]*\)$$/\1/p" $$post | tail -1); \
+	            [ -n "$$value" ] || missing="$$missing $$figure"; values="$$values,$$value"; \
+	        done; \
+	        if [ $$status -eq 0 ] && [ -z "$$missing" ]; then \
+	            echo "$$row,ran$$values," >> $$table; \
+	        else \
+	            cause=$$(grep -v '^Not a sign-off' $$out/$$name.txt | grep . | tail -1 | tr -d '"'); \
+	            [ -n "$$missing" ] && cause="no$$missing; $$cause"; \
+	            echo "$$row,failed$$values,\"signoff sim exited $$status; $$cause\"" >> $$table; \
+	        fi; \
+	    done; \
+	done; \
+	cp $$table doc/race_margin.csv; cat doc/race_margin.csv
 
 # The curves come from the recorded tables above and one macro run at tt.
 datasheet: setup all layout-png
