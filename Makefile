@@ -80,11 +80,22 @@ setup:
 unit: setup all
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the macro bench's corners keep
+# only five cores busy for most of the becwell run. Each run's output is
+# printed whole once all have ended.
+SIGNOFF_LOGS := build/signoff_logs
+
 signoff: setup all
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS)
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    { signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc; } & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat $(SIGNOFF_LOGS)/$$name.log; \
+	    test "$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null)" = 0 || { echo "== signoff run $$config failed"; status=1; }; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

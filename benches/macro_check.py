@@ -298,17 +298,20 @@ def pulldown_turn_on(waves, window, supply):
     return rises[0] - falls[0] if rises else None
 
 
-def enable_excursions(waves, window, stop):
+def enable_excursions(waves, window, supply):
     """Highest excursion of every periphery enable from its idle level, from SLEEP
-    falling to stop, in V: the level of those idle low, and VDDP less LAT."""
+    falling to the wake's access edge, in V: the level of those idle low, and VDDP
+    less LAT once VDDP is within SETTLE_SHARE of the supply, since LAT follows VDDP
+    through its own driver while VDDP ramps."""
     times = vector(waves, "time")
-    start = float(window["time_ns"]) * 1e-9
-    points = window_points(times, {"kind": "wake", "time_ns": window["time_ns"], "access_ns": f"{stop * 1e9:.6f}"})
+    start, stop = window_span(times, window)
+    points = window_points(times, window)
     found = {name: max(value_at(times, vector(waves, name), at) for at in points) for name in IDLE_LOW_ENABLES}
     vddp, lat = vector(waves, "vddp"), vector(waves, "lat")
-    found["lat"] = max(value_at(times, vddp, at) - value_at(times, lat, at) for at in points)
-    if start >= stop:
-        raise BenchError(f"the wake at {start * 1e9:.1f} ns has no span before its access edge")
+    settled = [at for at in points if value_at(times, vddp, at) >= (1 - SETTLE_SHARE) * supply]
+    if not settled:
+        raise BenchError(f"VDDP does not settle before the access edge at {stop * 1e9:.1f} ns")
+    found["lat"] = max(value_at(times, vddp, at) - value_at(times, lat, at) for at in points if at >= settled[0])
     return found
 
 
@@ -454,11 +457,9 @@ def figures(folder, expected_path, supply):
             results[f"t_hdr_acc_{scenario}_{number}_ns"] = seconds * 1e9
             to_access.append(seconds)
             start = float(window["time_ns"]) * 1e-9
-            ramp = next((row for row in ramps if abs(float(row["time_ns"]) * 1e-9 - start) < 2e-9), None)
-            if ramp is None:
+            if not any(abs(float(row["time_ns"]) * 1e-9 - start) < 2e-9 for row in ramps):
                 raise BenchError(f"the wake at {start * 1e9:.1f} ns has no ramp window")
-            stop = min(float(ramp["access_ns"]), float(window["access_ns"])) * 1e-9
-            for name, level in enable_excursions(waves, window, stop).items():
+            for name, level in enable_excursions(waves, window, supply).items():
                 excursions[name] = max(excursions.get(name, level), level)
         for window in ramps:
             ramp_steps.append(largest_step(waves, window))

@@ -8,8 +8,9 @@
 * While VDDP is off or ramping, ISO from the always-on sequencer holds every
 * enable in its idle state: PCH_B, SAE, WLEN_R, WLEN_W and WE low, LAT high.
 * PCH_B is the root, since it is a NOR with ISO, and every other enable follows
-* from it and from the far ends through logic already in place, so the small
-* holds below never fight a driver that is on.
+* from it and from the far ends through logic already in place, so the holds
+* below fight no driver that is fully on. The large drivers' gates lag a fast
+* VDDP ramp by a few hundred millivolts, so their holds are wider.
 
 * ------------------------------------------------------------------------------
 * Clock and far-end sense
@@ -137,7 +138,7 @@ XRMN       WLEN_R_MID  SAE         VSS         VSS  sky130_fd_pr__nfet_01v8 w=3.
 * WLEN_R carries 128 row gates and 350 um of wire, near 0.5 pF.
 XRDP       WLEN_R      WLEN_R_MID  VDDP        VDDP sky130_fd_pr__pfet_01v8 w=24.00 l=0.15 ad=6.9600 as=6.9600 pd=48.58 ps=48.58
 XRDN       WLEN_R      WLEN_R_MID  VSS         VSS  sky130_fd_pr__nfet_01v8 w=12.00 l=0.15 ad=3.4800 as=3.4800 pd=24.58 ps=24.58
-XRDH       WLEN_R      ISO         VSS         VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRDH       WLEN_R      ISO         VSS         VSS  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Write enables
@@ -162,7 +163,7 @@ XEPN2      WE_PRE      WLEN_W_END  VSS         VSS  sky130_fd_pr__nfet_01v8 w=0.
 * WE carries 16 write drivers (6 um of gate each) and 80 um of wire, near 170 fF.
 XEDP       WE          WE_PRE      VDDP        VDDP sky130_fd_pr__pfet_01v8 w=8.00 l=0.15 ad=2.3200 as=2.3200 pd=16.58 ps=16.58
 XEDN       WE          WE_PRE      VSS         VSS  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.1600 as=1.1600 pd=8.58 ps=8.58
-XEDH       WE          ISO         VSS         VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEDH       WE          ISO         VSS         VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * WLEN_W rises only once WE is high, so no write wordline opens on undriven bitlines.
 XWWP1      WLEN_W_X    WRITE_GO_N  VDDP        VDDP sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
@@ -174,6 +175,6 @@ XWMN       WLEN_W_MID  WLEN_W_PRE  VSS         VSS  sky130_fd_pr__nfet_01v8 w=3.
 * WLEN_W carries 128 row gates and 350 um of wire, near 0.4 pF.
 XWDP       WLEN_W      WLEN_W_MID  VDDP        VDDP sky130_fd_pr__pfet_01v8 w=20.00 l=0.15 ad=5.8000 as=5.8000 pd=40.58 ps=40.58
 XWDN       WLEN_W      WLEN_W_MID  VSS         VSS  sky130_fd_pr__nfet_01v8 w=10.00 l=0.15 ad=2.9000 as=2.9000 pd=20.58 ps=20.58
-XWDH       WLEN_W      ISO         VSS         VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWDH       WLEN_W      ISO         VSS         VSS  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 .ends timing_ctrl

@@ -107,26 +107,31 @@ sequencer at ff_hot and fs_hot as well and left 10 wrong bits at ss_cold, and
 it also pulled VVSS down by 100 mV at ss_cold, so it is no cure in any case. The committed bench
 wakes 20 us after entry, and the deep sleep stays on the pending list.
 
-9. Every stored 1 lost in the wake from reset
-=============================================
+9. Every stored 1 lost in one step of a wake ramp
+=================================================
 
 With the VDDP pull-down in place, the macro bench's second run read row 127
-as 0000 in place of AAAA twice at tt, 8 bits each, while the sequencer woke
-in order and the deep sleep of 300 ms woke with no bit wrong. These are the
-16 wrong bits of the earlier scratch copy with a pull-down. Scratch decks of
-that run's first 420 ns, saving the cell nodes, showed every cell that held
-a 1 (rows 126 and 127) flip in one accepted time step of 0.66 ns at
-183.5 ns, while VDDP rose through 0.5 to 0.7 V, with WWL at 0 V, both write
-bitlines under 30 mV and VVSS at 3 mV. Q went from 1.80 V to 0.05 V and QB
-from 0 V to 1.30 V in that one step, and nothing that drives the core moved.
+as 0000 in place of AAAA twice at tt, 8 bits each. Scratch decks of that
+run's first 420 ns showed every cell that held a 1 flip in one accepted time
+step of 0.66 ns at 183.5 ns, while VDDP rose through 0.5 to 0.7 V, with WWL
+at 0 V, both write bitlines under 30 mV and VVSS at 3 mV. Nothing that drives
+the core moved. At that time the flip was put down to gmin, since it came and
+went with gmin (1e-18 and 1e-17 S flipped, 1e-16 and 1e-15 S did not), and
+the run was set to 1e-16 S.
 
-The flip follows gmin and nothing else that was tried. With the run's gmin of
-1e-18 S and of 1e-17 S the cells flipped in the same step, with 1e-16 S and
-1e-15 S they did not. A maximum step of 1 us in place of 10 ms and a print
-step of 0.1 ns in place of 1 ns left the flip where it was, and only a
-maximum step of 0.1 ns, which a sleep of 300 ms cannot afford, removed it at
-1e-18 S. A conductance of 1e-16 S carries 0.2 fA at 1.8 V, which cannot hold
-a powered latch, so the flip is taken as the solver's: with conductances 14
-orders of magnitude apart the accepted Newton solution of that step is not
-the circuit's. The second run now uses gmin 1e-16 S, as the sleep and hold
-benches do, where a ten-fold cut moves the sleep current by under 0.5%.
+That was the wrong cause. At ff, 1.62 V, 70 C the same bench at 1e-16 S read
+16 bits wrong after its 20 us sleep, every stored 1 flipped in one accepted
+step of 0.83 ns of the wake ramp, and with steps of 26 ps or less through
+that ramp no cell flipped. A ``signoff sim`` run of that bench made here at
+the same crossing read the same 16 bits wrong (errors_2 = 16). The cell's
+state at the end of the ramp rested on the step that the solver happened to
+take, and gmin only moved where that step fell.
+
+Every ramp of VDDP or VVSS in the macro bench now runs on a bounded step. A
+pacer (a sine on a capacitor whose phase a PWL source advances) holds the
+step under 50 ps for 50 ns after every edge of HDR_EN and FTR_EN, and through
+every sleep at 0.4% and then 1% of the time since entry, so that no rail or
+storage node moves more than 10 mV in one step. The bench's check measures
+both bounds on the run's own time points and refuses the run where either
+is broken. gmin stays at 1e-16 S, as in the sleep and hold benches, only so
+that it adds no leakage of its own.
