@@ -590,7 +590,7 @@ def write_outputs(include_path, slice_path, expected_path):
             for index, cycle in enumerate(cycles):
                 if cycle.note.startswith("SLEEP pulse"):
                     table.writerow([number, "pulse", f"{times[index] - cycles[index - 1].period_ns / 2:.3f}", "",
-                                    f"{times[index + 4]:.3f}", "", "SLEEP pulse while awake, HDR_EN and VDDP"])
+                                    f"{times[index + 3]:.3f}", "", "SLEEP pulse while awake, to the wake edge"])
             for label, entry, wake in retention_rows(cycles, times):
                 table.writerow([number, "retention", f"{wake:.3f}", "", f"{entry:.3f}", label,
                                 "CLK restarts, entry edge 2 as access time"])

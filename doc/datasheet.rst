@@ -110,8 +110,12 @@ and come from the sign-off run named in section 5 (the CI run).
 4. Sleep and wake
 =================
 
-The sequencer moves on rising CLK edges, except that SLEEP falling turns the
-header and footer on at once through always-on gates. Its steps are below.
+The sequencer moves on rising CLK edges, except that SLEEP low sets the
+flip-flop that drives HDR_EN and FTR_EN at once, without a clock, so SLEEP
+falling turns the header and footer on. They turn off only on the edge that
+ends sleep entry, or on an edge that samples SLEEP high while asleep. While
+VDDP is off or ramping, ISO holds every periphery enable idle and CLAMP holds
+every wordline low. Its steps are below.
 
 .. list-table::
    :header-rows: 1
@@ -169,12 +173,53 @@ while isolated.
      - 3.8 mA (ff_hot)
      - macro bench, CI run, transistors
 
-In sleep an nMOS pull-down holds VDDP at 0 V. Its gate is driven from HDR_EN
-by an always-on inverter of its own, so it turns off within a nanosecond of
-HDR_EN rising, well before the slowly slewed header gate reaches the header's
-threshold. The table below gives the deep sleep of 300 ms entered from the
-active macro, from the CI run of section 5 (bitcell extracted, periphery
-schematic), each the worst of the five corners.
+In sleep an nMOS pull-down holds VDDP at 0 V. Its gate is NOR(HDR_EN,
+header_on), header_on being the header's gate through an always-on inverter,
+so it falls as soon as HDR_EN rises at wake, well before the slowly slewed
+header gate reaches the header's threshold, and rises at entry only once the
+header gate has crossed that inverter's trip. The table below gives the mode
+changes of the macro bench, from the CI run of section 5 (bitcell extracted,
+periphery schematic), each the worst of the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Quantity
+     - Value
+     - Run and view
+   * - HDR_EN rising to ACC_EN rising, every wake at 25 MHz
+     - @@DS_HDRACC@@
+     - macro bench, transistors
+   * - HDR_EN rising to ACC_EN rising, reset released with SLEEP low
+     - @@DS_HDRACC_RESET@@
+     - macro bench, transistors
+   * - Charge through header and pull-down together, at entry
+     - @@DS_QENTRY@@
+     - macro bench, transistors
+   * - Charge through header and pull-down together, at wake
+     - @@DS_QWAKE@@
+     - macro bench, transistors
+   * - HDR_EN falling to the pull-down's gate rising, at entry
+     - @@DS_TON@@
+     - macro bench, transistors
+   * - Highest enable while VDDP ramps (WE, SAE, WLEN_W, WLEN_R, PCH_B)
+     - @@DS_EN@@
+     - macro bench, transistors
+   * - LAT below VDDP once VDDP has settled, before the access edge
+     - @@DS_LAT@@
+     - macro bench, transistors
+   * - Lowest HDR_EN and VDDP dip in a SLEEP pulse of three periods
+     - @@DS_PULSE@@
+     - macro bench, transistors
+
+A SLEEP pulse that is sampled high on three edges completes the entry, so
+HDR_EN falls on entry edge 2 and rises again when SLEEP falls just after it.
+The header gate does not reach the sense inverter's trip in that time, so the
+pull-down stays off and VDDP only sags.
+
+The table below gives the deep sleep of 300 ms entered from the active macro,
+from the same CI run, each the worst of the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -184,23 +229,32 @@ schematic), each the worst of the five corners.
      - Value
      - Run and view
    * - VDDP at the wake
-     - under 0.02 mV
+     - @@DS_VDDP@@
      - macro bench, transistors
    * - Entry to VVSS within 10 mV of its level
-     - 42.5 ms (ss_cold)
+     - @@DS_VVSS_T@@
      - macro bench, transistors
    * - VVSS in deep sleep
-     - 75 to 294 mV
+     - @@DS_VVSS@@
      - macro bench, transistors
    * - Sequencer flip-flop changes with CLK stopped
-     - 0
+     - @@DS_FLOP@@
      - macro bench, transistors
-   * - Pull-down current while the header turns on
-     - 1.5 uA (tt)
+   * - Pull-down's peak current in the wake window (CLK lifting the
+       collapsed VDDP)
+     - @@DS_PDWAKE@@
      - macro bench, transistors
    * - Pull-down leakage awake
-     - 2.8 pA (ff_hot)
+     - @@DS_PDLEAK@@
      - macro bench, transistors
+
+Every ramp of VDDP and VVSS in the macro bench runs on a bounded time step:
+under 50 ps for 50 ns after each edge of HDR_EN and FTR_EN, and through every
+sleep a step under 0.4% of the time since entry for the first microsecond and
+1% after it, so that no rail or storage node moves more than 10 mV in one
+step. The bench refuses a run that breaks either bound. The largest step in a
+ramp window was @@DS_STEP@@ and the largest move in one step asleep
+@@DS_MOVE@@ in the CI run.
 
 5. Results against the specification
 ====================================
@@ -435,15 +489,26 @@ shown below. The 1024-cell point is the bank of a later macro.
 ============
 
 The sequencer is SystemVerilog, synthesised by Yosys onto sky130_fd_sc_hd for
-the transistor benches (`make rtl`). Its step register keeps the RTL's
-encoding, in which one bit changes a step, through Yosys and through the
-OpenROAD flow, and each netlist holds the RTL's eight flip-flops. The Icarus
-bench compares all six outputs with a model of the step table after every CLK
-edge and every input change, through wake from reset, sleep entry, SLEEP
-falling after each entry edge and with CLK stopped, SLEEP changing 0.5 ns
-before and after edges, RST_N asserted at every step, and 40,000 fixed-seed
-random cycles. An upset bench forces every code of every register across an
-edge with SLEEP high and with SLEEP low, and requires the outputs to reach the
+the transistor benches (`make rtl`), without the cells that the OpenROAD
+flow's platform does not use. Its step register keeps the RTL's encoding, in
+which one bit changes a step, through Yosys and through the flow. The RTL has
+nine register bits and each netlist eight flip-flops, because CLAMP shares
+step[1]'s. HDR_EN and FTR_EN come from one flip-flop with an asynchronous set
+and clear (sky130_fd_sc_hd__dfbbp_1) through port buffers alone. SLEEP low
+sets it without a clock, in reset too, and only an edge whose next step is
+asleep clears it, or the reset while SLEEP is high, so no timing of SLEEP
+against CLK can pulse the switches off. A reset with SLEEP low keeps the
+switches on.
+
+The Icarus bench compares all six outputs with a model of the step table after
+every CLK edge and every input change, and fails any fall of HDR_EN or FTR_EN
+that the model does not make, however short. It runs wake from reset, sleep
+entry, SLEEP falling after each entry edge and with CLK stopped, SLEEP
+changing 0.5 ns before and after edges, SLEEP rising 0.3 ns after the wake
+edge and 0.1 ns before every step's edge, SLEEP falling and rising between two
+edges while asleep, RST_N asserted at every step, and 40,000 fixed-seed random
+cycles. An upset bench forces every code of every register across an edge
+with SLEEP high and with SLEEP low, and requires the outputs to reach the
 asleep or awake state within three edges. Both run on the RTL and on the
 Yosys netlist with the kit's cell models, and the flow bench runs them on the
 routed netlist. A reset test counts the outputs still unknown once RST_N falls
@@ -477,23 +542,31 @@ parasitics.
 Setup slack is above 25 ns at both corners against the 40 ns period.
 
 SLEEP is timed against CLK as an input delay of 0.2 to 4.0 ns after the
-rising edge. The table below gives SLEEP's own slack from the routed netlist
-(flow bench, `signoff sim` run before the CI run). SLEEP must not change
-from 1.81 ns to 0.25 ns before a rising edge of CLK.
+rising edge, both as data of the step register and as the power flip-flop's
+asynchronous set. The table below gives SLEEP's slack from the routed netlist
+(flow bench, @@FLOWRUN@@). SLEEP must not change from 1.85 ns to 0.16 ns
+before a rising edge of CLK, the start set by setup at ss_100C_1v60 and the
+end by the set's removal at ff_n40C_1v95.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 24 19 19 19 19
 
    * - Corner
-     - SLEEP setup slack
-     - SLEEP hold slack
+     - Setup
+     - Hold
+     - Recovery
+     - Removal
    * - ss_100C_1v60
-     - 34.19 ns (1.81 ns before the edge)
-     - 1.08 ns (0.88 ns before the edge)
+     - @@SS_SETUP@@
+     - @@SS_HOLD@@
+     - @@SS_REC@@
+     - @@SS_REM@@
    * - ff_n40C_1v95
-     - 35.33 ns (0.67 ns before the edge)
-     - 0.45 ns (0.25 ns before the edge)
+     - @@FF_SETUP@@
+     - @@FF_HOLD@@
+     - @@FF_REC@@
+     - @@FF_REM@@
 
 9. Layout
 =========

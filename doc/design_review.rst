@@ -292,8 +292,8 @@ the last column says.
 The second landing was read again as netlists, layout and waveforms, its
 benches were rerun at untried crossings, and its covering cases were rerun in
 copies with the guarding mechanism removed. The findings and what has been
-built for each so far are below. Findings S4, S5, S6 and S9 are not built
-yet.
+built for each so far are below. S4 is closed in section 5, and S5, S6 and
+S9 are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -363,10 +363,9 @@ yet.
      - The input-latch race check cannot fail, since the race is 0.63 ns
        away even with no address latch.
      - serious
-     - Not built yet: a short decoder bench that prints the race margin
-       with and without the LAT gating, and the cause of the stored bit
-       that flipped during the wake ramp with the gating removed.
-     - None yet.
+     - Closed by construction, with the margin printed with and without
+       the LAT gating (section 5).
+     - Decoder bench (section 5).
    * - S5
      - The bitcell, 15.88 um2, is as large as a standard-cell latch.
      - serious (cost)
@@ -411,7 +410,8 @@ yet.
        peak current at wake beside the supply's.
      - ``make header-leakage`` (tt, 27 C and ff, 70 C, 1.98 V), macro bench.
 
-5. Runs outside CI
+@@SECTION5@@
+6. Runs outside CI
 ==================
 
 The make targets below run the benches at conditions outside the locked

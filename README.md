@@ -7,8 +7,8 @@ README.md          Becwell 2 kb sleep-retention SRAM macro
 # Becwell
 
 Becwell is a 2 kb SRAM hard macro, 128 words of 16 bits, on SKY130 for an ECG
-patch that spends most of its life asleep. Every bit is kept in sleep at a few
-tens of nanoamperes, and a correct read is ready within 200 ns of waking. The
+patch that spends most of its life asleep. Every bit is kept in sleep at well
+under a nanoampere at 27 C, and a correct read is ready within 200 ns of waking. The
 10T cell has a four-nMOS read port (MR1 to MR4) that holds its internal node
 high in every unselected row, so the leakage into the read bitline does not
 depend on the stored data and the bitline needs no keeper. In sleep the
@@ -82,9 +82,11 @@ The picture is made by `make layout-png` from the drawn tile.
 
 The tile passes the kit's KLayout and Magic rule decks and LVS, and its
 extracted netlist writes and reads checkerboard and inverse with no bit wrong
-at all five corners (`signoff run signoff/tile.toml`). Every bench of the
-macro simulates the extracted bitcell, and the column bench takes its bitline
-and wordline wire loads from the extracted tile while it runs. The table
+at all five corners (`signoff run signoff/tile.toml`). The macro, column and
+model benches simulate the extracted bitcell, and the column bench takes its
+bitline and wordline wire loads from the extracted tile while it runs. The
+hold and sleep benches hold hand copies of the cell's devices, whose widths
+and lengths a unit test compares with the cell's schematic. The table
 below gives the metal capacitance of one cell of an interior column, from
 `signoff extract signoff/tile.toml bitcell_tile` run here on 2026-12-24 (the
 column's total over the tile's 8 rows, divided by 8).
@@ -219,8 +221,9 @@ netlist, the total rose to 3.2 nA at tt, 1.4 nA at ss and 12.7 nA at ff at
 The project needs `signoff`, the sign-off tool, installed on the path. Only a
 run of `signoff run` that ends in SIGNOFF PASS signs the macro off. A run that
 ends in SIGNOFF OPEN lists open items, each with its reason in
-`signoff/pending`, which the run prints. ngspice 45, Yosys with `read_slang`,
-Python 3, the klayout Python module of `$PYTHON_EXE` (for drawing), Icarus
+`signoff/pending`, which the run prints. ngspice 45, Yosys (its own Verilog
+reader, because `read_slang` rejects the sequencer's flip-flop with an
+asynchronous set and clear), Python 3, the klayout Python module of `$PYTHON_EXE` (for drawing), Icarus
 Verilog 13, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME` (platform
 sky130hd), and the sky130A kit under `$PDK_ROOT` are also used. signoff runs KLayout, Magic and
 Netgen for the tile's DRC, LVS and extraction. Missing
@@ -242,7 +245,8 @@ temperature ranges), `make sleep-curve` (sleep current over temperature at
 tt, ss and ff), `make hold-spread` (100 hold-margin samples at sf_cold) and
 `make margin-curve` (model and transistor column over supply and temperature
 at tt, ss and ff), and `make header-leakage` (one header finger's leakage
-against channel length). Their results are summarised in section 5 of
+against channel length), and `make race-margin` (the decoder bench with and
+without the LAT gating). Their results are summarised in section 6 of
 `doc/design_review.rst`. `make datasheet` draws the datasheet's curves from
 those tables and from one macro run at tt; it installs matplotlib if it is
 missing.
