@@ -10,6 +10,10 @@ import bisect
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import macro_check  # noqa: E402
+from macro_check import BenchError, value_at, vector  # noqa: E402
+
 DATA = "decoder.txt"
 THRESHOLD = "@m.xrow126.xwn3.msky130_fd_pr__nfet_01v8[vth]"
 
@@ -25,55 +29,16 @@ ROW_CHANGES = (
 )
 
 
-class BenchError(Exception):
-    pass
-
-
 # ------------------------------------------------------------------------------
 # Waveforms
 # ------------------------------------------------------------------------------
 def read_waveforms(path):
-    """{vector name: [values]} from ngspice's wrdata with one time column and vector names."""
-    if not os.path.exists(path):
-        raise BenchError(f"{path} is missing")
-    with open(path) as source:
-        header = source.readline().lower().split()
-        if not header or header[0] != "time":
-            raise BenchError(f"{path}: no header line of vector names")
-        columns = {name: [] for name in header}
-        for number, line in enumerate(source, start=2):
-            words = line.split()
-            if len(words) != len(header):
-                raise BenchError(f"{path}:{number}: {len(words)} values for {len(header)} vectors")
-            try:
-                values = [float(word) for word in words]
-            except ValueError as error:
-                raise BenchError(f"{path}:{number}: {error}") from None
-            for name, value in zip(header, values):
-                columns[name].append(value)
+    """The macro bench's reader, refusing a time column that does not increase."""
+    columns = macro_check.read_waveforms(path)
     times = columns["time"]
-    if len(times) < 2:
-        raise BenchError(f"{path}: fewer than two time points")
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise BenchError(f"{path}: time does not increase")
     return columns
-
-
-def vector(waves, name):
-    name = name.lower()
-    for key in (name, f"v({name})"):
-        if key in waves:
-            return waves[key]
-    raise BenchError(f"vector {name} is missing")
-
-
-def value_at(times, values, at):
-    if not times[0] <= at <= times[-1]:
-        raise BenchError(f"time {at * 1e9:.3f} ns lies outside the run")
-    index = min(bisect.bisect_right(times, at), len(times) - 1)
-    before = index - 1
-    share = (at - times[before]) / (times[index] - times[before])
-    return values[before] + share * (values[index] - values[before])
 
 
 def crossing(times, values, level, start, rising):
