@@ -194,6 +194,19 @@ XREST_MR4  vdd_mr4    rwlb_rest  rest_x     0    sky130_fd_pr__nfet_01v8 w=0.42 
 .ic v(rest_q)={vdd*stored} v(rest_qb)={vdd*(1-stored)}
 
 * ------------------------------------------------------------------------------
+* Step pacer
+* ------------------------------------------------------------------------------
+* The rise of VVSS must run on a bounded time step. The solver holds its step
+* under a fifth of this sine's period, which grows with the time since the
+* start, so the step stays under 3.5% of that time and no node moves by more
+* than a few mV a step at any rate of rise. The 200 us largest step takes over
+* once VVSS has settled.
+.param pace_cycles = 6
+.param pace_start  = 1u
+Bpace     pace       0  V = sin(6.2831853 * {pace_cycles} * ln(1 + time / {pace_start}))
+Cpace     pace       0  1p
+
+* ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
 * The default gmin of 1e-12 S across every junction of the lumped array counts
@@ -201,18 +214,26 @@ XREST_MR4  vdd_mr4    rwlb_rest  rest_x     0    sky130_fd_pr__nfet_01v8 w=0.42 
 * well under 1%.
 .option gmin=1e-16
 
-* The slice is static, so the time step is allowed to grow to 200 us and the
-* run is set by its 1000 output points. With gmin this low, VVSS climbs to its
-* level on the array's own leakage, tens of picoamperes at the cold corners,
-* so each run lasts 200 ms. Figures are taken over the last tenth.
+* Once VVSS has settled the slice is static, so the time step is allowed to
+* grow to 200 us and the run is set by its 1000 output points. With gmin this
+* low, VVSS climbs to its level on the array's own leakage, tens of picoamperes
+* at the cold corners, so each run lasts 200 ms. Figures are taken over the
+* last tenth.
 *
 * The whole array is run storing 0 and then storing 1. The total and its parts
 * are printed for the worse of the two, and the drift for the larger one.
+*
+* The largest move in one solver step is taken over the whole run, of both
+* rails, the stored nodes and the sequencer's flip-flops, for both values stored.
 .control
 save v(vvss) v(vddp) i(VDD) i(VM_ARRAY) i(VM_MR4) i(VM_NOR) i(VM_SEQ) i(VM_SWITCH)
 save i(VSLEEP) i(VRST) i(VCEN) i(VWEN)
+save v(xcell.q) v(xcell.qb) v(col_q) v(col_qb) v(row_q) v(row_qb) v(rest_q) v(rest_qb)
+save v(xseq.n_reset_meta) v(xseq.n_reset_n) v(xseq.n_step_0_) v(xseq.n_power_on)
+save v(ready) v(acc_en) v(clamp) v(iso)
 set worst_total = -1
 set worst_drift = -1
+set worst_move = -1
 
 foreach state 0 1
   alterparam stored=$state
@@ -233,6 +254,18 @@ foreach state 0 1
   meas tran vvss_end find v(vvss) at=200m
   meas tran vddp_start find v(vddp) at=180m
   meas tran vddp_end find v(vddp) at=200m
+
+  * Largest move in one step
+  let last = length(time) - 1
+  let before = last - 1
+  let move = 0
+  foreach node vvss vddp xcell.q xcell.qb col_q col_qb row_q row_qb rest_q rest_qb xseq.n_reset_meta xseq.n_reset_n xseq.n_step_0_ xseq.n_power_on ready acc_en clamp iso
+    let node_move = vecmax(abs(v($node)[1,last] - v($node)[0,before]))
+    if node_move > move
+      let move = node_move
+    end
+  end
+  let move_mv = 1000 * move
 
   * Per stored value
   let i_sleep = 1e9 * supply_avg
@@ -257,6 +290,10 @@ foreach state 0 1
   let previous = $worst_drift
   if drift > previous
     set worst_drift = "$&drift"
+  end
+  let previous = $worst_move
+  if move_mv > previous
+    set worst_move = "$&move_mv"
   end
   let previous = $worst_total
   if i_sleep > previous
@@ -289,6 +326,7 @@ echo "i_sequencer_na = $part_sequencer"
 echo "i_switch_na = $part_switch"
 echo "i_pins_na = $part_pins"
 echo "drift_mv = $worst_drift"
+echo "max_settle_move_mv = $worst_move"
 echo "vvss_mv = $level_vvss"
 echo "vddp_mv = $level_vddp"
 .endc
