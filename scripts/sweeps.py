@@ -25,6 +25,9 @@ from dataclasses import dataclass, field
 CONFIG = "signoff/becwell.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ROW = re.compile(r"^row (\w+), ([^:]+):")
+RUN = re.compile(r"^(\w+) [^:]*: (.*)$")
+FIGURE_LIST = re.compile(r"^\w+=\S+(, \w+=\S+)*$")
+MESSAGE = re.compile(r"^\w+: \S")
 FIXED = ("conditions", "bench", "corner", "at_temp", "at_vdd", "status", "note")
 
 
@@ -72,18 +75,16 @@ CROSSING_BENCHES = {
     "hold": ("hnm_mv", "vvss_mv"),
     "sleep": ("i_sleep_na", "drift_mv", "vvss_mv", "vddp_mv"),
 }
-# The macro bench is long, so it runs where the input-latch race is closest.
-MACRO_CROSSING = "ff 0 C 1.98 V"
-MACRO_FIGURES = ("errors", "t_wake_ns", "q_asleep_mv", "wl_asleep_mv")
+MACRO_FIGURES = ("errors", "errors_1", "errors_2", "t_wake_ns", "t_hdr_acc_ns", "t_rails_ns", "q_asleep_mv",
+                 "wl_asleep_mv", "flop_changes", "max_ramp_step_ps", "max_settle_move_mv", "vvss_deep_mv",
+                 "t_vvss_settle_us")
 
 
 def crossings():
     points = []
     for label, corner, temp, vdd in CROSSING_POINTS:
-        for bench, figures in CROSSING_BENCHES.items():
+        for bench, figures in (*CROSSING_BENCHES.items(), ("macro", MACRO_FIGURES)):
             points.append(Point(label, bench, corner, {"temp": temp, "vdd": vdd}, figures))
-        if label == MACRO_CROSSING:
-            points.append(Point(label, "macro", corner, {"temp": temp, "vdd": vdd}, MACRO_FIGURES))
     return points
 
 
@@ -147,6 +148,27 @@ def row_verdicts(text):
     return {match[1]: match[2] for match in map(ROW.match, text.splitlines()) if match}
 
 
+def post_messages(folder, bench):
+    """Lines of the bench's own checks that are not figures, such as `macro_check: ...`, in order."""
+    base = os.path.join(folder, "spec", bench)
+    found = []
+    for point in sorted(os.listdir(base)) if os.path.isdir(base) else []:
+        for name in ("post.log", "command.log"):
+            path = os.path.join(base, point, name)
+            if os.path.exists(path):
+                found += [line.strip() for line in open(path, errors="replace") if MESSAGE.match(line)]
+    return list(dict.fromkeys(found))
+
+
+def run_faults(text, bench):
+    """What `signoff sim` gives as the cause of each failed run of the bench."""
+    faults = []
+    for match in map(RUN.match, text.splitlines()):
+        if match and match[1] == bench and not FIGURE_LIST.match(match[2]):
+            faults.append(match[2].strip())
+    return list(dict.fromkeys(faults))
+
+
 # ------------------------------------------------------------------------------
 # Running
 # ------------------------------------------------------------------------------
@@ -173,7 +195,8 @@ def summarise(point, out, printed, returncode):
     try:
         runs = [read_figures(text, point.figures) for text in run_logs(out, point.bench)]
     except SweepError as error:
-        return "failed", {}, str(error)
+        causes = run_faults(printed, point.bench)
+        return "failed", {}, "; ".join([*causes, str(error)])
     verdicts = row_verdicts(printed)
     missed = sorted(name for name, status in verdicts.items() if status.startswith("missed"))
     absent = sorted({name for name in point.figures for run in runs if name not in run})
@@ -189,7 +212,8 @@ def summarise(point, out, printed, returncode):
                 figures[f"{name}_min"] = min(values)
         figures["samples"] = len(runs)
     if returncode and not missed:
-        return "failed", figures, f"signoff sim exited {returncode}" + (f"; no {', '.join(absent)}" if absent else "")
+        causes = post_messages(out, point.bench) or run_faults(printed, point.bench) or [f"signoff sim exited {returncode}"]
+        return "failed", figures, "; ".join(causes + ([f"no {', '.join(absent)}"] if absent else []))
     note = "; ".join(filter(None, [f"missed {', '.join(missed)}" if missed else "",
                                    f"no {', '.join(absent)}" if absent else ""]))
     return ("missed" if missed or absent else "met"), figures, note
