@@ -69,6 +69,20 @@ XARR_PDQB array_qb vdd   vvss  0    sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1
 .option gmin=1e-16
 
 * ------------------------------------------------------------------------------
+* Step pacer
+* ------------------------------------------------------------------------------
+* VVSS's rise and the ramp must run on a bounded time step. The solver holds
+* its step under a fifth of this sine's period. While VVSS rises the period
+* grows with the time since the start, so the step stays under 3.5% of that
+* time. Through the ramp the period is ramp_period, so the noise moves by under
+* 0.06 mV a step and the flip is placed to within that.
+.param pace_cycles = 6
+.param pace_start  = 1u
+.param ramp_period = 12u
+Bpace     pace  0  V = sin(6.2831853 * ({pace_cycles} * ln(1 + time / {pace_start}) + max(time - 0.2, 0) / {ramp_period}))
+Cpace     pace  0  1p
+
+* ------------------------------------------------------------------------------
 * Margin ramps
 * ------------------------------------------------------------------------------
 * A DC sweep loses the stored state between points here, so the noise is
@@ -79,8 +93,15 @@ XARR_PDQB array_qb vdd   vvss  0    sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1
 *
 * VVSS must move by under 1 mV over the last 20 ms of its rest, or no margin
 * is printed and the run fails.
+*
+* The largest move in one solver step of Q, QB, VVSS and the lumped array's
+* nodes is printed for the rest and for the ramp. The ramp's figure takes the
+* steps that end with the cell still holding over half its stored difference,
+* because the regenerative flip moves the nodes by volts in nanoseconds. It
+* includes the start of the flip, where the solver cuts its own step to tens of
+* nanoseconds.
 .control
-save v(q) v(qb) v(vvss) v(noise)
+save v(q) v(qb) v(vvss) v(noise) v(array_q) v(array_qb)
 
 tran 1u 236m 0 18u
 let diff = v(q) - v(qb)
@@ -88,11 +109,37 @@ meas tran noise_one find v(noise) when diff=0 fall=1
 meas tran vvss_flip find v(vvss) when diff=0 fall=1
 meas tran vvss_early find v(vvss) at=180m
 meas tran vvss_rest find v(vvss) at=200m
+meas tran diff_rest find diff at=200m
+let held = diff / diff_rest
 set margin_one = "$&noise_one"
 set level = "$&vvss_rest"
 set level_flip = "$&vvss_flip"
 let drift_one = 1000 * abs(vvss_rest - vvss_early)
 set settle_one = "$&drift_one"
+
+* Largest moves in one step, at rest and through the ramp
+let last = length(time) - 1
+let before = last - 1
+let ends = time[1,last]
+let at_rest = ends le 0.2
+let in_ramp = (ends gt 0.2) * (held[1,last] gt 0.5)
+let settle_move = 0
+let ramp_move = 0
+foreach node q qb vvss array_q array_qb
+  let node_move = abs(v($node)[1,last] - v($node)[0,before])
+  let node_rest = vecmax(at_rest * node_move)
+  let node_ramp = vecmax(in_ramp * node_move)
+  if node_rest > settle_move
+    let settle_move = node_rest
+  end
+  if node_ramp > ramp_move
+    let ramp_move = node_ramp
+  end
+end
+let settle_move = 1000 * settle_move
+let ramp_move = 1000 * ramp_move
+set settle_move_one = "$&settle_move"
+set ramp_move_one = "$&ramp_move"
 
 * Stored 0, with the noise sense reversed
 alter EQ gain=1
@@ -102,8 +149,32 @@ let diff = v(q) - v(qb)
 meas tran noise_zero find v(noise) when diff=0 rise=1
 meas tran vvss_early find v(vvss) at=180m
 meas tran vvss_rest find v(vvss) at=200m
+meas tran diff_rest find diff at=200m
+let held = diff / diff_rest
 set margin_zero = "$&noise_zero"
 let drift_zero = 1000 * abs(vvss_rest - vvss_early)
+
+* Largest moves in one step, at rest and through the ramp
+let last = length(time) - 1
+let before = last - 1
+let ends = time[1,last]
+let at_rest = ends le 0.2
+let in_ramp = (ends gt 0.2) * (held[1,last] gt 0.5)
+let settle_move = 0
+let ramp_move = 0
+foreach node q qb vvss array_q array_qb
+  let node_move = abs(v($node)[1,last] - v($node)[0,before])
+  let node_rest = vecmax(at_rest * node_move)
+  let node_ramp = vecmax(in_ramp * node_move)
+  if node_rest > settle_move
+    let settle_move = node_rest
+  end
+  if node_ramp > ramp_move
+    let ramp_move = node_ramp
+  end
+end
+let settle_move = 1000 * settle_move
+let ramp_move = 1000 * ramp_move
 
 * Figures
 let one_mv = 1000 * $margin_one
@@ -116,6 +187,14 @@ let drift = $settle_one
 if drift_zero > drift
   let drift = drift_zero
 end
+let settle_mv = $settle_move_one
+if settle_move > settle_mv
+  let settle_mv = settle_move
+end
+let ramp_mv = $ramp_move_one
+if ramp_move > ramp_mv
+  let ramp_mv = ramp_move
+end
 let vvss_sleep = 1000 * $level
 let vvss_at_flip = 1000 * $level_flip
 echo "hnm_one_mv = $&one_mv"
@@ -123,6 +202,8 @@ echo "hnm_zero_mv = $&zero_mv"
 echo "vvss_mv = $&vvss_sleep"
 echo "vvss_flip_mv = $&vvss_at_flip"
 echo "vvss_drift_mv = $&drift"
+echo "max_settle_move_mv = $&settle_mv"
+echo "max_ramp_move_mv = $&ramp_mv"
 if drift < 1
   echo "hnm_mv = $&hnm"
 else
