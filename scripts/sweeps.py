@@ -72,8 +72,8 @@ CROSSING_POINTS = (
 )
 CROSSING_BENCHES = {
     "column": ("errors", "t_access_ns", "read1_margin_mv", "trip_mv"),
-    "hold": ("hnm_mv", "vvss_mv"),
-    "sleep": ("i_sleep_na", "drift_mv", "vvss_mv", "vddp_mv"),
+    "hold": ("hnm_mv", "vvss_mv", "max_settle_move_mv", "max_ramp_move_mv"),
+    "sleep": ("i_sleep_na", "drift_mv", "vvss_mv", "vddp_mv", "max_settle_move_mv"),
 }
 MACRO_FIGURES = ("errors", "errors_1", "errors_2", "t_wake_ns", "t_hdr_acc_ns", "t_rails_ns", "q_asleep_mv",
                  "wl_asleep_mv", "flop_changes", "max_ramp_step_ps", "max_settle_move_mv", "vvss_deep_mv",
