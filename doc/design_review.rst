@@ -410,7 +410,157 @@ S9 are not built yet.
        peak current at wake beside the supply's.
      - ``make header-leakage`` (tt, 27 C and ff, 70 C, 1.98 V), macro bench.
 
-@@SECTION5@@
+5. Review of the third landing
+==============================
+
+The third landing was rerun at untried crossings and new mismatch seeds, its
+sequencer was driven by a random protocol bench on all three views, and mode
+changes were added to a copy of the macro bench. The findings below are those
+of the mode changes, with the plan review's P6 and P7 and the second review's
+S4. The read cycle's findings (S6, S9, T5 to T7) are not built yet. Each
+figure below names its run: "CI" is the run of ``.ci/run`` given in the
+README's section 4, and a scratch run is a ``signoff sim`` of a copy of the
+tree made for this review and not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - T1
+     - At ff, 1.62 V, 70 C the macro bench read 16 bits wrong after its
+       20 us sleep: every stored 1 flipped in one accepted step of 0.83 ns
+       of the wake ramp, at the gmin of 1e-16 S that was taken as the cure.
+     - serious
+     - Every ramp of VDDP and VVSS runs on a bounded step. A pacer holds
+       the step under 50 ps for 50 ns after every edge of HDR_EN and FTR_EN,
+       and through every sleep under 0.4% of the time since entry for the
+       first microsecond and 1% after it. The bench's check measures both
+       bounds on the run's own time points (max_ramp_step_ps,
+       max_settle_move_mv, at most 10 mV) and refuses a run that breaks
+       either. Design failure 9 is rewritten with the true cause.
+     - Macro bench at every corner (CI) and at every crossing of
+       ``make crossings``. The bench as it stood before the bound, run here
+       at ff_hot, 1.62 V, read 16 bits wrong (errors_2 = 16), the bench with
+       the bound read none at the same crossing (@@T1_NEW@@). With both
+       bounds halved (25 ps, 0.2% and 0.5%) at the same crossing
+       (scratch run): @@T1_HALF@@.
+   * - T2
+     - HDR_EN and FTR_EN were ``power_on | ~sleep``. SLEEP rising just after
+       the wake edge, or in the last 0.25 ns before an edge, pulled them low
+       until power_on's clock-to-Q, and on transistors the VDDP pull-down
+       then fought the header.
+     - serious
+     - Both enables come from one flip-flop (sky130_fd_sc_hd__dfbbp_1)
+       through port buffers alone. SLEEP low sets it without a clock and in
+       reset too. It is cleared only by an edge whose next step is asleep,
+       or by the reset while SLEEP is high (its clear is
+       ``reset_n | ~sleep``, so set and clear overlap only for a gate delay
+       after SLEEP falls in reset, and set wins in the cell). The RTL is
+       read by Yosys's own Verilog reader, because read_slang rejects a
+       flip-flop with an asynchronous set and clear. If SLEEP rises within
+       reset_n's clock-to-Q of the edge that releases the reset, the clear
+       acts at once rather than on the next edge, and the switches stay off,
+       as the step table has them an edge later.
+     - Sequencer bench on the RTL, the Yosys and the routed netlist: a
+       monitor fails any fall of either enable that the model does not make,
+       however short, and the bench adds SLEEP rising 0.3 ns after the wake
+       edge, rising 0.1 ns before every step's edge, and falling and rising
+       between two edges while asleep. With the old ``power_on | ~sleep`` on
+       a scratch copy it failed 172 checks (84 on the RTL, 88 on the Yosys
+       netlist, the 0.3 ns case only on the netlist). A further check fails a
+       netlist that puts anything but buffers between the flip-flop and the
+       enables. Macro bench: a SLEEP pulse of three periods while awake
+       (CI: @@T2_PULSE@@).
+   * - T3
+     - The VDDP pull-down's gate driver matched the header's, so at every
+       entry both conducted together for 5.8 to 7.4 ns (1.15 pC at ff,
+       1.98 V, 0 C).
+     - minor
+     - The pull-down's gate is NOR(HDR_EN, header_on), where header_on is
+       the header gate through an always-on inverter. It falls as soon as
+       HDR_EN rises, and rises only once the header gate has crossed that
+       inverter's trip. The header gate's pull-up is widened to 2 um, so the
+       header turns off within two nanoseconds at entry.
+     - Macro bench at every corner (CI): overlap charge, the integral of the
+       smaller of the two currents, at entry @@T3_ENTRY@@ and at wake
+       @@T3_WAKE@@, and the pull-down's turn-on after HDR_EN falls
+       @@T3_TON@@. The old figure "pull-down current while the header turns
+       on" is the pull-down's peak current in the wake window,
+       i_pulldown_wake_peak_ua, which CLK lifting the collapsed VDDP sets.
+   * - T4
+     - While VDDP ramped, WE, SAE, WLEN_W and WLEN_R rose to 267 to 349 mV
+       with ACC_EN low, and only the row clamps kept the wordlines low.
+     - minor
+     - ISO, from the always-on sequencer, holds every enable of timing_ctrl
+       idle while VDDP is off or ramping: PCH_B is NOR(PCH_MID, ISO), every
+       other enable follows from it through the logic in place, and an nMOS
+       gated by ISO holds each of SAE, WLEN_R, WLEN_W and WE low and LAT's
+       driver input low.
+     - Macro bench at every corner (CI), the highest excursion of each
+       enable in every wake: @@T4_CI@@. On a scratch copy at ff, 0 C, 1.98 V
+       with the holds removed they reached 339 mV (WE), 303 mV (SAE),
+       275 mV (WLEN_W) and 346 mV (WLEN_R).
+   * - T8
+     - Words that did not match the run, and a Yosys netlist with a cell
+       that the flow does not use.
+     - minor
+     - The netlist holds eight flip-flops for the RTL's nine register bits,
+       because CLAMP shares step[1]'s flip-flop, and the docs say so.
+       ``make rtl`` maps the sequencer without the flow's don't-use cells,
+       read from the platform's configuration, so the Yosys netlist holds
+       none (lpflow_isobufsrc_1 is gone). The README gives the sleep current
+       in tenths of a nanoampere, power_switch gives VVSS near 0.28 V, the
+       column bench names its four lumped row drivers, and the README says
+       that the hold and sleep benches use hand copies of the cell. The
+       sleep curve is rerun.
+     - Unit test of the Yosys netlist against the don't-use list; sequencer
+       bench on that netlist; ``make sleep-curve`` (section 6).
+   * - P6
+     - A wake flag set by SLEEP's fall would never be set by a reset released
+       with SLEEP low, so HDR_EN would rise on the edge on which READY rises.
+     - serious
+     - Cannot occur: the power flip-flop is set by SLEEP's level, in reset
+       too, so HDR_EN rises when SLEEP falls and READY and ACC_EN follow at
+       least one period later in every wake.
+     - Macro bench, second run: a reset released together with SLEEP
+       falling, then a read at 25 MHz (every corner, CI), and the time from
+       HDR_EN to ACC_EN in every wake: @@P6_CI@@. Without the level-set
+       flip-flop that time would be about 0 ns against the rails' settling of
+       @@P6_RAILS@@, so the first precharge would start on unsettled rails.
+   * - P7
+     - Breakpoints every 25 to 50 ps across every ramp would cover VVSS's
+       settling of tens of milliseconds.
+     - minor
+     - Fine steps only for 50 ns after each switch edge; through the sleep a
+       step bound that grows with the time since entry. The pacer costs
+       about a third of the points of breakpoints, which restart the step
+       from a tenth each time.
+     - CPU time a corner in section 6.
+   * - S4
+     - The input-latch race check could not fail, and a stored bit flipped in
+       the wake ramp with the LAT gating removed.
+     - serious
+     - Closed by construction: the race margin is printed, not judged. The
+       decoder bench drives the real timing_ctrl, predecoder and two far-end
+       row drivers from host flip-flops, writes one row and reads the next
+       in both directions, and prints the time from the old row's WLEN_W
+       falling below the row gate's threshold at the far end to the new
+       row's later select line rising above it.
+     - Decoder bench at every corner (CI): @@S4_CI@@. ``make race-margin``
+       (``doc/race_margin.csv``): @@S4_RACE@@. The wake-ramp flip was not
+       reproduced. On scratch copies at ff, 0 C, 1.98 V with the LAT gating
+       removed, first 600 ns of the main sequence, no stored bit changed with
+       the ISO holds removed and the step bound in place, with the holds
+       removed and no bound, or with the holds in place; the wordlines stayed
+       at 2 mV under the row clamps while the enables rose to 339 mV. T4 is
+       therefore refuted as its cause, and the flip, seen before the VDDP
+       pull-down and the step bound existed, is taken as the solver's (T1).
+
 6. Runs outside CI
 ==================
 

@@ -151,42 +151,75 @@ in place of VDDP (sleep_current), a long-channel precharge device
 missing contact in the tile (LVS), and the sequencer's step register
 re-encoded by synthesis (sequencer_bench).
 
-The macro bench's second run enters sleep from the active macro twice, wakes
-20 us and then 300 ms after entry, and reads back every word written before.
-An nMOS pull-down in the power switch holds VDDP at 0 V while the header is
-off, so VDDP is under 1 mV within a microsecond of entry. In the same CI run
-VVSS settled within 10 mV of its level 22.4 ms after entry at tt and 42.5 ms
-at ss_cold (the slowest), between 264 mV (sf_cold) and
-294 mV (ss_cold) at four corners and at 75 mV at fs_hot. No bit
-was wrong, and no sequencer flip-flop changed state while CLK was stopped. The
+The macro bench's first run wakes from the deepest sleep at 10 MHz, then
+writes and reads at 25 MHz, sleeps briefly, and takes a SLEEP pulse of three
+periods while awake and idle. Its second run leaves reset with SLEEP falling
+as RST_N rises, reads at 25 MHz, enters sleep from the active macro twice,
+wakes 20 us and then 300 ms after entry, and reads back every word written
+before. Every ramp of VDDP and VVSS runs on a bounded time step: a pacer (a
+sine on a capacitor whose phase a PWL source advances) holds the step under
+50 ps for 50 ns after every edge of HDR_EN and FTR_EN, and through every sleep
+under 0.4% of the time since entry for the first microsecond and 1% after it,
+so that no rail or storage node moves more than 10 mV in one step. The bench
+refuses a run that breaks either bound. Before the bound, the bench read 16
+bits wrong at ff, 1.62 V, 70 C, all in one 0.83 ns step of a wake ramp
+(`doc/design_failures.rst`, section 9). In the CI run the largest step in a
+ramp window was @@R_STEP@@ and the largest move in one step asleep
+@@R_MOVE@@, and no bit was wrong at any corner.
+
+The switches are driven from one flip-flop that SLEEP low sets without a
+clock, so HDR_EN rose @@R_HDRACC@@ or more before ACC_EN in every wake at
+25 MHz, and @@R_HDRACC_RESET@@ before it when the reset was released with
+SLEEP low, against rails settled within @@R_RAILS@@ of HDR_EN rising
+(within 5% of VDD). While VDDP ramped, ISO held every periphery enable idle:
+the highest was @@R_EN@@. An nMOS pull-down holds VDDP at 0 V while the header
+is off, and its gate waits for the header's gate, so the charge that flowed
+through both together was at most @@R_QENTRY@@ at entry and @@R_QWAKE@@ at
+wake, and the pull-down turned on @@R_TON@@ after HDR_EN fell. In the SLEEP
+pulse HDR_EN fell to @@R_PULSE_HDR@@ for under a nanosecond, since the entry
+completes and SLEEP falls right after it, the pull-down stayed off, and VDDP
+sagged by at most @@R_PULSE_DIP@@, no more than at an ordinary idle edge.
+
+In the deep sleep VVSS settled within 10 mV of its level @@R_VVSS_T@@ after
+entry at the slowest corner, at @@R_VVSS@@. VDDP was under @@R_VDDP@@ at the
+wake, and no sequencer flip-flop changed state while CLK was stopped. The
 bench counts such changes into macro.errors. In a scratch copy at tt with the
 pull-down removed, VDDP took 17 ms to fall under 50 mV, one sequencer
 flip-flop changed state with CLK stopped and one bit was read wrong, so the
-bench failed. The pull-down leaked at most 2.8 pA awake (ff_hot) and carried
-at most 1.5 uA while the header turned on (tt). With VDD fed through 5 Ohm and
-2 nH with 100 pF of decoupling, the wake drew at most 4.6 mA from the supply
-and drooped VDD by 24 mV (ff_hot), the header itself carrying at most 3.8 mA,
-and the rails settled within 24.6 ns of HDR_EN rising at ss_cold, within 5%
-of VDD. While
-isolated, Q stayed under 20.6 mV and the wordlines under 0.1 mV. The long
-sleep needs gmin of at least 1e-16 S, because at lower values ngspice flipped
-every stored 1 in one time step of the wake ramp (`doc/design_failures.rst`,
-section 9).
+bench failed. The pull-down leaked at most @@R_PDLEAK@@ awake, and its peak
+current in the wake window, where CLK lifts the collapsed VDDP, was
+@@R_PDWAKE@@. With VDD fed through 5 Ohm and 2 nH with 100 pF of decoupling,
+the wake drew at most @@R_INRUSH@@ from the supply and drooped VDD by
+@@R_DROOP@@, the header itself carrying at most @@R_HDRPEAK@@. While isolated,
+Q stayed under @@R_QASLEEP@@ and the wordlines under @@R_WLASLEEP@@.
+
+The decoder bench drives the real timing_ctrl, predecoder and two far-end
+row drivers from host flip-flops, writes one row and reads the next in both
+directions, and prints the race margin from the old row's WLEN_W falling
+below the row gate's threshold at the far end to the new row's later select
+line rising above it: at least @@R_RACE@@ in the CI run. With the LAT gating
+removed the margin stays positive, 0.14 ns at ff_hot (`make race-margin`), so
+the race cannot occur on this chain and the margin is printed, not judged.
 
 The sequencer's Icarus bench (`benches/sequencer_sim.py`) compares all six
 outputs with a model of the step table after every CLK edge and every input
-change. It runs wake from reset, sleep entry, SLEEP falling after each entry
-edge and with CLK stopped, SLEEP changing 0.5 ns before and after edges, RST_N
-asserted at every step, and 40,000 fixed-seed random cycles. An upset bench
-forces every code of every register across an edge with SLEEP high and low.
-Both run on the RTL and on the Yosys netlist with the kit's cell models, and
-each netlist must hold the RTL's eight flip-flops, because the step register
-keeps the RTL's encoding, in which one bit changes a step, through synthesis.
-The reset test counts the outputs still unknown once RST_N falls with CLK
-stopped. The flow bench (`benches/sequencer_flow.py`) runs the stock OpenROAD
-flow on sky130hd in about 1.5 minutes, runs the same benches on the routed
-netlist, and times it alone at each corner with a 5% derate. SLEEP must not
-change from 1.81 ns to 0.25 ns before a rising edge of CLK.
+change, and fails any fall of HDR_EN or FTR_EN that the model does not make,
+however short. It runs wake from reset, sleep entry, SLEEP falling after each
+entry edge and with CLK stopped, SLEEP changing 0.5 ns before and after edges,
+SLEEP rising 0.3 ns after the wake edge and 0.1 ns before every step's edge,
+SLEEP falling and rising between two edges while asleep, RST_N asserted at
+every step, and 40,000 fixed-seed random cycles. An upset bench forces every
+code of every register across an edge with SLEEP high and low. Both run on
+the RTL and on the Yosys netlist with the kit's cell models, and each netlist
+must hold eight flip-flops for the RTL's nine register bits (CLAMP shares
+step[1]'s), because the step register keeps the RTL's encoding, in which one
+bit changes a step, through synthesis. The Yosys netlist holds none of the
+cells that the flow does not use. The reset test counts the outputs still
+unknown once RST_N falls with CLK stopped. The flow bench
+(`benches/sequencer_flow.py`) runs the stock OpenROAD flow on sky130hd in
+about 1.5 minutes, runs the same benches on the routed netlist, and times it
+alone at each corner with a 5% derate. SLEEP must not change from 1.85 ns to
+0.16 ns before a rising edge of CLK.
 
 The datasheet, `doc/datasheet.rst`, gives these figures with the sleep and
 wake sequence, the model's equations and its curves.
