@@ -181,20 +181,19 @@ puts "check_setup end"
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_checks -path_delay min_max -group_path_count 3 -digits 4
+""" + "".join(sleep_report(*check) for check in SLEEP_CHECKS)
 
-puts "sleep_setup begin"
-report_checks -from [get_ports sleep] -path_group clk -path_delay max -format end -digits 4
-puts "sleep_setup end"
-puts "sleep_hold begin"
-report_checks -from [get_ports sleep] -path_group clk -path_delay min -format end -digits 4
-puts "sleep_hold end"
-puts "sleep_recovery begin"
-report_checks -from [get_ports sleep] -path_group asynchronous -path_delay max -format end -digits 4
-puts "sleep_recovery end"
-puts "sleep_removal begin"
-report_checks -from [get_ports sleep] -path_group asynchronous -path_delay min -format end -digits 4
-puts "sleep_removal end"
-"""
+
+# SLEEP's own checks: as data of the step register, and as the power
+# flip-flop's asynchronous set.
+SLEEP_CHECKS = (("setup", "clk", "max"), ("hold", "clk", "min"),
+                ("recovery", "asynchronous", "max"), ("removal", "asynchronous", "min"))
+
+
+def sleep_report(check, group, delay):
+    return (f'\nputs "sleep_{check} begin"\n'
+            f"report_checks -from [get_ports sleep] -path_group {group} -path_delay {delay} -format end -digits 4\n"
+            f'puts "sleep_{check} end"\n')
 
 
 def run_logged(command, folder, log_path, env=None):

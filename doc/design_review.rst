@@ -590,9 +590,18 @@ every run, failures included, and names the date of the run.
    * - ``make sleep-curve``
      - ``doc/sleep_curve.csv``
      - Sleep current at 1.8 V and 0, 27, 37 and 70 C at tt, ss and ff, by
-       part. At 27 C it is 0.32 nA at tt, 0.24 nA at ss and 0.90 nA at ff,
-       and at 70 C 3.2, 1.4 and 12.7 nA. The array and its MR4 path carry
-       most of it when hot, the sequencer when cold.
+       part, rerun on 2026-12-24 with the paced sleep bench, the gated
+       VDDP pull-down and the power flip-flop's netlist. At 27 C it is
+       0.30 nA at tt, 0.22 nA at ss and 0.91 nA at ff, and at 70 C 3.2, 1.4
+       and 12.8 nA. The array and its MR4 path carry most of it when hot,
+       the sequencer when cold.
+   * - ``make race-margin``
+     - ``doc/race_margin.csv``
+     - The decoder bench at ff_hot (70 C, 1.98 V) and at ff, 0 C, 1.98 V,
+       with the LAT gating and with it removed by a patch applied to a copy
+       (``tests/cases/decoder/lat_gating_removed.patch``). Gated: 0.874 ns
+       and 0.878 ns; ungated: 0.140 ns and 0.157 ns. No new row's wordline
+       pulsed in any of the four runs.
    * - ``make hold-spread``
      - ``doc/hold_spread.csv``
      - The hold bench with 100 mismatch samples at sf_cold: mean 422.4 mV,

@@ -1,8 +1,8 @@
 # ==============================================================================
 # test_bench_copies.py          Lumped bench devices match their blocks
 # ==============================================================================
-"""The hold, sleep, column and model benches repeat devices of bitcell10t and
-row_driver as kit devices. A resize of a block must reach every copy."""
+"""The hold, sleep, column, decoder and model benches repeat devices of the
+blocks as kit devices. A resize of a block must reach every copy."""
 
 import importlib.util
 import os
@@ -52,6 +52,9 @@ def bench_devices(path):
 
 CELL = block("bitcell10t")
 ROW = block("row_driver")
+PRECHARGE = block("rbl_precharge")
+SENSE = block("sense_skewed")
+WRITE = block("write_driver")
 
 ARRAY_ROLES = {"PUQ": "XPU_Q", "PUQB": "XPU_QB", "PDQ": "XPD_Q", "PDQB": "XPD_QB", "AXQ": "XAX_Q",
                "AXQB": "XAX_QB", "MR1": "XMR1", "MR2": "XMR2", "MR3": "XMR3", "MR4": "XMR4"}
@@ -65,7 +68,31 @@ COPIES = [
     ("benches/column.sp", {f"XU{column}{role}": CELL[cell] for column in "LVR"
                            for role, cell in (("1", "XMR1"), ("2", "XMR2"), ("3", "XMR3"), ("4", "XMR4"),
                                               ("A", "XAX_Q"), ("B", "XAX_QB"))}),
+    # The decoder bench's lumped loads: far-end row drivers, the new and old
+    # rows' cell gates and one of each block on the enables.
+    ("benches/decoder.sp", {
+        "Xload_wlen_r_p": ROW["XRP3"], "Xload_wlen_r_n": ROW["XRN3"],
+        "Xload_wlen_w_p": ROW["XWP3"], "Xload_wlen_w_n": ROW["XWN3"],
+        "Xload_clamp": ROW["XCLW"],
+        "XRP": ROW["XRP1"], "XRN": ROW["XRN1"], "XWP": ROW["XWP1"], "XWN": ROW["XWN1"],
+        **{f"Xgate_{line}_{row}": CELL[cell] for row in (126, 127)
+           for line, cell in (("wwl", "XAX_Q"), ("rwl", "XMR1"), ("rwlb", "XMR4"))},
+        "Xload_pch_b": PRECHARGE["XPCH"],
+        "Xload_sae_p": SENSE["XEP"], "Xload_sae_n": SENSE["XEN"],
+        "Xload_iso_p": SENSE["XOP1"], "Xload_iso_q": SENSE["XFP2"], "Xload_iso_n": SENSE["XON1"],
+        "Xload_we_p": WRITE["XHP0"], "Xload_we_n": WRITE["XW0E"],
+        "Xload_lat_p": WRITE["XAP"], "Xload_lat_n": WRITE["XAN"],
+    }),
 ]
+
+
+def test_the_other_gates_of_each_decoder_load_are_the_same_size():
+    """One device stands for each pair of equal gates on a line."""
+    assert ROW["XCLW"] == ROW["XCLR"]
+    assert CELL["XMR1"] == CELL["XMR3"] and CELL["XAX_Q"] == CELL["XAX_QB"]
+    assert SENSE["XEP"] == SENSE["XFP3"] and SENSE["XEN"] == SENSE["XTN2"]
+    assert WRITE["XHP0"] == WRITE["XHP1"] and WRITE["XW0E"] == WRITE["XW1E"]
+    assert WRITE["XAP"] == WRITE["XKP2"] and WRITE["XAN"] == WRITE["XIN2"]
 
 
 @pytest.mark.parametrize("bench, expected", COPIES, ids=[f"{bench}:{index}" for index, (bench, _) in enumerate(COPIES)])
