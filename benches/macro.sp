@@ -137,26 +137,5 @@ Crwlb_127 rwlb_127 0 15f
 + v(xcell_127_0.q) v(xcell_127_0.qb) v(xcell_127_1.q) v(xcell_127_1.qb)
 + v(xcell_126_0.q) v(xcell_126_0.qb) v(xcell_126_1.q) v(xcell_126_1.qb)
 
-.control
-set wr_singlescale
-set wr_vecnames
-
-* Main sequence. The print step of 1 ns is also the largest time step, and
-* the pacer holds it far lower through every ramp of the switches.
-tran 1n $&stop_1
-wrdata macro_1.txt v(clk) v(sleep) i(VDD) v(vdd) v(hdr_en) v(vddp) v(vvss) v(q_0) v(q_1) v(q_2) v(q_3) v(q_4) v(q_5) v(q_6) v(q_7) v(q_8) v(q_9) v(q_10) v(q_11) v(q_12) v(q_13) v(q_14) v(q_15) v(qc_0) v(qc_1) v(qc_2) v(qc_3) v(qc_4) v(qc_5) v(qc_6) v(qc_7) v(qc_8) v(qc_9) v(qc_10) v(qc_11) v(qc_12) v(qc_13) v(qc_14) v(qc_15) v(wwl_126) v(rwl_126) v(wwl_127) v(rwl_127) v(xseq.n_reset_meta) v(xseq.n_reset_n) v(xseq.n_step_0_) v(xseq.n_power_on) v(ready) v(acc_en) v(clamp) v(iso) @m.xpsw.xhdr.msky130_fd_pr__pfet_01v8[id] @m.xpsw.xpd.msky130_fd_pr__nfet_01v8[id] v(xpsw.pulldown_gate) v(we) v(sae) v(wlen_w) v(wlen_r) v(pch_b) v(lat) v(xcell_127_0.q) v(xcell_127_0.qb) v(xcell_127_1.q) v(xcell_127_1.qb) v(xcell_126_0.q) v(xcell_126_0.qb) v(xcell_126_1.q) v(xcell_126_1.qb)
-
-* Deep-sleep start left by a reset released with SLEEP low at 25 MHz, then
-* sleeps of 20 us and 300 ms entered from an active macro. Outside the paced
-* windows the time step may grow to 10 ms while CLK is stopped. Gear
-* integration is used because the trapezoidal rule rings at such steps. gmin
-* is set as low as in the sleep and hold benches, so that it adds no leakage
-* of its own.
-alterparam scenario = 2
-reset
-option gmin=1e-16
-option method=gear
-tran 1n $&stop_2 0 10m
-wrdata macro_2.txt v(clk) v(sleep) i(VDD) v(vdd) v(hdr_en) v(vddp) v(vvss) v(q_0) v(q_1) v(q_2) v(q_3) v(q_4) v(q_5) v(q_6) v(q_7) v(q_8) v(q_9) v(q_10) v(q_11) v(q_12) v(q_13) v(q_14) v(q_15) v(qc_0) v(qc_1) v(qc_2) v(qc_3) v(qc_4) v(qc_5) v(qc_6) v(qc_7) v(qc_8) v(qc_9) v(qc_10) v(qc_11) v(qc_12) v(qc_13) v(qc_14) v(qc_15) v(wwl_126) v(rwl_126) v(wwl_127) v(rwl_127) v(xseq.n_reset_meta) v(xseq.n_reset_n) v(xseq.n_step_0_) v(xseq.n_power_on) v(ready) v(acc_en) v(clamp) v(iso) @m.xpsw.xhdr.msky130_fd_pr__pfet_01v8[id] @m.xpsw.xpd.msky130_fd_pr__nfet_01v8[id] v(xpsw.pulldown_gate) v(we) v(sae) v(wlen_w) v(wlen_r) v(pch_b) v(lat) v(xcell_127_0.q) v(xcell_127_0.qb) v(xcell_127_1.q) v(xcell_127_1.qb) v(xcell_126_0.q) v(xcell_126_0.qb) v(xcell_126_1.q) v(xcell_126_1.qb)
-.endc
+* The runs, one ngspice process a scenario, are started by benches/macro.py.
 .end

@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# macro.py          Macro bench, its two runs side by side
+# ==============================================================================
+"""Runs benches/macro.sp once for each of its two scenarios, as two ngspice
+processes at the same time, then prints the figures of benches/macro_check.py.
+Started by signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
+SIGNOFF_VDD."""
+
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import macro_check  # noqa: E402
+
+DECK = os.path.join(ROOT, "benches", "macro.sp")
+EXPECTED = os.path.join(ROOT, "benches", "macro_expected.csv")
+
+# Scenario 1 is the main sequence. The print step of 1 ns is also the largest
+# time step, and the pacer holds it far lower through every ramp. Scenario 2 leaves reset with SLEEP low and
+# sleeps for 20 us and 300 ms; outside the paced windows its step may grow to
+# 10 ms while CLK is stopped, so it integrates with Gear, because the
+# trapezoidal rule rings at such steps, and sets gmin as low as the sleep and
+# hold benches, so that gmin adds no leakage of its own.
+RUNS = {
+    1: ((), "tran 1n $&stop_1"),
+    2: (("option gmin=1e-16", "option method=gear"), "tran 1n $&stop_2 0 10m"),
+}
+
+
+class BenchError(RuntimeError):
+    """A run that gave no waveforms to judge."""
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+def saved_vectors(template):
+    """The vectors of the deck's .save card and its continuation lines, in order."""
+    vectors, inside = [], False
+    for line in template.splitlines():
+        if line.lower().startswith(".save"):
+            inside = True
+            vectors += line.split()[1:]
+        elif inside and line.startswith("+"):
+            vectors += line[1:].split()
+        elif inside and not line.startswith("*"):
+            inside = False
+    if not vectors:
+        raise BenchError(f"{DECK} has no .save card")
+    return vectors
+
+
+def deck(template, includes, scenario):
+    """The deck of one scenario: its title, the includes, the circuit with the
+    scenario set, and a control block of that run alone."""
+    if scenario not in RUNS:
+        raise BenchError(f"no run for scenario {scenario}")
+    title, _, body = template.partition("\n")
+    body, count = re.subn(r"(?m)^\.param scenario\s*=.*$", f".param scenario  = {scenario}", body)
+    if count != 1:
+        raise BenchError(f"{DECK} sets the scenario {count} times, not once")
+    body = re.sub(r'(?m)^\.include\s+"?([^"/\s][^"\s]*)"?\s*$',
+                  lambda match: f'.include "{os.path.join(ROOT, "benches", match[1])}"', body)
+    body, ends = re.subn(r"(?m)^\.end\s*$", "", body)
+    if ends != 1:
+        raise BenchError(f"{DECK} has {ends} .end cards, not one")
+
+    options, analysis = RUNS[scenario]
+    control = [".control", "set wr_singlescale", "set wr_vecnames", *options, analysis,
+               f"wrdata macro_{scenario}.txt {' '.join(saved_vectors(template))}", ".endc", ".end"]
+    return (title + "\n" + "".join(f'.include "{path}"\n' for path in includes) + body.rstrip() + "\n\n"
+            + "\n".join(control) + "\n")
+
+
+def log_errors(text):
+    """The first ngspice error of a run's log, or None."""
+    found = re.search(r"(?m)^\s*(?:Error|ERROR|Fatal).*$", text)
+    return found[0].strip() if found else None
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+def main():
+    try:
+        header, netlist, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
+    except KeyError as missing:
+        raise SystemExit(f"macro.py: {missing} is not set; signoff runs this bench")
+    with open(DECK) as source:
+        template = source.read()
+
+    runs = {}
+    try:
+        for scenario in RUNS:
+            path = os.path.join(folder, f"macro_{scenario}.sp")
+            with open(path, "w") as output:
+                output.write(deck(template, [header, netlist], scenario))
+            log = open(os.path.join(folder, f"macro_{scenario}.log"), "w")
+            runs[scenario] = (subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                               stderr=subprocess.STDOUT), log)
+    except BenchError as error:
+        raise SystemExit(f"macro.py: {error}")
+
+    failures = []
+    for scenario, (process, log) in runs.items():
+        status = process.wait()
+        log.close()
+        with open(log.name, errors="replace") as source:
+            error = log_errors(source.read())
+        if status != 0 or error:
+            failures.append(f"run {scenario}: " + (error or f"ngspice exited with {status}") + f"; see {log.name}")
+    if failures:
+        raise SystemExit("macro.py: " + "; ".join(failures))
+    return macro_check.main([EXPECTED])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
