@@ -31,6 +31,11 @@ RUNS = {
     2: (("option gmin=1e-16", "option method=gear"), "tran 1n $&stop_2 0 10m"),
 }
 
+# KLU in place of ngspice's default Sparse 1.3 solver. Over the first 420 ns of
+# scenario 1 at tt it took the same 2436 time points and 9921 Newton
+# iterations against 9923, in 195 s against 332 s.
+SOLVER = ("option klu",)
+
 
 class BenchError(RuntimeError):
     """A run that gave no waveforms to judge."""
@@ -71,7 +76,7 @@ def deck(template, includes, scenario):
         raise BenchError(f"{DECK} has {ends} .end cards, not one")
 
     options, analysis = RUNS[scenario]
-    control = [".control", "set wr_singlescale", "set wr_vecnames", *options, analysis,
+    control = [".control", "set wr_singlescale", "set wr_vecnames", *SOLVER, *options, analysis,
                f"wrdata macro_{scenario}.txt {' '.join(saved_vectors(template))}", ".endc", ".end"]
     return (title + "\n" + "".join(f'.include "{path}"\n' for path in includes) + body.rstrip() + "\n\n"
             + "\n".join(control) + "\n")
