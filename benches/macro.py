@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# macro.py          Macro bench, its two runs side by side
+# macro.py          Macro bench, one ngspice process a scenario
 # ==============================================================================
-"""Runs benches/macro.sp once for each of its two scenarios, as two ngspice
-processes at the same time, then prints the figures of benches/macro_check.py.
+"""Runs benches/macro.sp once for each of its two scenarios, one ngspice
+process after the other, then prints the figures of benches/macro_check.py.
 Started by signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
 SIGNOFF_VDD."""
 
@@ -21,20 +21,20 @@ DECK = os.path.join(ROOT, "benches", "macro.sp")
 EXPECTED = os.path.join(ROOT, "benches", "macro_expected.csv")
 
 # Scenario 1 is the main sequence. The print step of 1 ns is also the largest
-# time step, and the pacer holds it far lower through every ramp. Scenario 2 leaves reset with SLEEP low and
-# sleeps for 20 us and 300 ms; outside the paced windows its step may grow to
-# 10 ms while CLK is stopped, so it integrates with Gear, because the
-# trapezoidal rule rings at such steps, and sets gmin as low as the sleep and
-# hold benches, so that gmin adds no leakage of its own.
+# time step, and the pacer holds it far lower through every ramp. It solves
+# with KLU, which over its first 420 ns at tt took the same 2436 time points
+# and 9921 Newton iterations against 9923 of the default Sparse 1.3, in 195 s
+# against 332 s. Scenario 2 leaves reset with SLEEP low and sleeps for 20 us
+# and 300 ms. Outside the paced windows its step may grow to 10 ms while CLK
+# is stopped, so it integrates with Gear, because the trapezoidal rule rings
+# at such steps, and sets gmin as low as the sleep and hold benches, so that
+# gmin adds no leakage of its own. It keeps Sparse 1.3, because at tt it took
+# 29.5 min of CPU time under it and over 41 min under KLU, both runs beside
+# other simulations.
 RUNS = {
-    1: ((), "tran 1n $&stop_1"),
+    1: (("option klu",), "tran 1n $&stop_1"),
     2: (("option gmin=1e-16", "option method=gear"), "tran 1n $&stop_2 0 10m"),
 }
-
-# KLU in place of ngspice's default Sparse 1.3 solver. Over the first 420 ns of
-# scenario 1 at tt it took the same 2436 time points and 9921 Newton
-# iterations against 9923, in 195 s against 332 s.
-SOLVER = ("option klu",)
 
 
 class BenchError(RuntimeError):
@@ -76,7 +76,7 @@ def deck(template, includes, scenario):
         raise BenchError(f"{DECK} has {ends} .end cards, not one")
 
     options, analysis = RUNS[scenario]
-    control = [".control", "set wr_singlescale", "set wr_vecnames", *SOLVER, *options, analysis,
+    control = [".control", "set wr_singlescale", "set wr_vecnames", *options, analysis,
                f"wrdata macro_{scenario}.txt {' '.join(saved_vectors(template))}", ".endc", ".end"]
     return (title + "\n" + "".join(f'.include "{path}"\n' for path in includes) + body.rstrip() + "\n\n"
             + "\n".join(control) + "\n")
@@ -99,28 +99,24 @@ def main():
     with open(DECK) as source:
         template = source.read()
 
-    runs = {}
-    try:
-        for scenario in RUNS:
-            path = os.path.join(folder, f"macro_{scenario}.sp")
-            with open(path, "w") as output:
-                output.write(deck(template, [header, netlist], scenario))
-            log = open(os.path.join(folder, f"macro_{scenario}.log"), "w")
-            runs[scenario] = (subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log,
-                                               stderr=subprocess.STDOUT), log)
-    except BenchError as error:
-        raise SystemExit(f"macro.py: {error}")
-
-    failures = []
-    for scenario, (process, log) in runs.items():
-        status = process.wait()
-        log.close()
-        with open(log.name, errors="replace") as source:
+    # One process at a time, because each holds about 2 GB and CI runs the
+    # five corners side by side.
+    for scenario in RUNS:
+        path = os.path.join(folder, f"macro_{scenario}.sp")
+        log_path = os.path.join(folder, f"macro_{scenario}.log")
+        try:
+            text = deck(template, [header, netlist], scenario)
+        except BenchError as error:
+            raise SystemExit(f"macro.py: {error}")
+        with open(path, "w") as output:
+            output.write(text)
+        with open(log_path, "w") as log:
+            status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT).returncode
+        with open(log_path, errors="replace") as source:
             error = log_errors(source.read())
         if status != 0 or error:
-            failures.append(f"run {scenario}: " + (error or f"ngspice exited with {status}") + f"; see {log.name}")
-    if failures:
-        raise SystemExit("macro.py: " + "; ".join(failures))
+            raise SystemExit(f"macro.py: run {scenario}: {error or f'ngspice exited with {status}'}; see {log_path}")
     return macro_check.main([EXPECTED])
 
 

@@ -135,3 +135,26 @@ storage node moves more than 10 mV in one step. The bench's check measures
 both bounds on the run's own time points and refuses the run where either
 is broken. gmin stays at 1e-16 S, as in the sleep and hold benches, only so
 that it adds no leakage of its own.
+
+10. Bounded macro bench too slow for CI
+=======================================
+
+Once every ramp ran on a bounded step, one macro run at tt took 49.5 minutes
+of CPU time in one ngspice process, 20 minutes for the main sequence and 30
+for the reset and the two sleeps, against 850 s before the bound. The five
+corners would have taken CI well past 45 minutes. The points are not the
+cause to remove, because through the wake ramps the solver's own error
+control already takes steps near 20 ps. The cost of each point is. Over the
+first 420 ns of the main sequence at tt, ngspice spent 154 s of 270 s of
+transient analysis loading the matrix of about 3,000 BSIM4 devices and 76 s
+factoring it with its default Sparse 1.3 solver, at four Newton iterations a
+time point.
+
+The two scenarios now run as two ngspice processes, one after the other,
+because each holds about 2 GB and CI runs the five corners side by side
+(benches/macro.py). The main sequence solves with KLU. Over the same 420 ns
+KLU took the same 2436 time points and 9921 Newton iterations against 9923,
+and 195 s against 332 s in all, and over the whole sequence at tt no node
+but the host's capture flip-flops before their first clock edge moved by
+more than 0.7 mV. The second run keeps Sparse 1.3, because under KLU it had
+taken over 41 minutes at tt, against 29.5 under Sparse, when it was stopped.

@@ -163,7 +163,7 @@ under 0.4% of the time since entry for the first microsecond and 1% after it,
 so that no rail or storage node moves more than 10 mV in one step. The bench
 refuses a run that breaks either bound. Before the bound, the bench read 16
 bits wrong at ff, 1.62 V, 70 C, all in one 0.83 ns step of a wake ramp
-(`doc/design_failures.rst`, section 9). In the CI run the largest step in a
+(Design failures, section 9). In the CI run the largest step in a
 ramp window was @@R_STEP@@ and the largest move in one step asleep
 @@R_MOVE@@, and no bit was wrong at any corner.
 
