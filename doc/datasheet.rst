@@ -98,7 +98,7 @@ and come from the sign-off run named in section 5 (the CI run).
      - Value
      - Run and view
    * - Wordline rise to Q, slower of a read of 1 and of 0
-     - 2.99 ns (ss_cold)
+     - 3.09 ns (ss_cold)
      - column bench, CI run, transistors
    * - Q pulse on a read of 0 after a read of 0 (tt)
      - 1786 mV for 2.09 ns
@@ -189,28 +189,28 @@ periphery schematic), each the worst of the five corners.
      - Value
      - Run and view
    * - HDR_EN rising to ACC_EN rising, every wake at 25 MHz
-     - @@DS_HDRACC@@
+     - 38.61 ns minimum (sf_cold)
      - macro bench, transistors
    * - HDR_EN rising to ACC_EN rising, reset released with SLEEP low
-     - @@DS_HDRACC_RESET@@
+     - 118.58 ns minimum (sf_cold)
      - macro bench, transistors
    * - Charge through header and pull-down together, at entry
-     - @@DS_QENTRY@@
+     - 0.82 fC (ff_hot)
      - macro bench, transistors
    * - Charge through header and pull-down together, at wake
-     - @@DS_QWAKE@@
+     - 0.00012 fC (ff_hot)
      - macro bench, transistors
    * - HDR_EN falling to the pull-down's gate rising, at entry
-     - @@DS_TON@@
+     - 2.63 ns (ss_cold)
      - macro bench, transistors
    * - Highest enable while VDDP ramps (WE, SAE, WLEN_W, WLEN_R, PCH_B)
-     - @@DS_EN@@
+     - 55.0 mV (PCH_B, tt)
      - macro bench, transistors
    * - LAT below VDDP once VDDP has settled, before the access edge
-     - @@DS_LAT@@
+     - 5.1 mV (ff_hot)
      - macro bench, transistors
    * - Lowest HDR_EN and VDDP dip in a SLEEP pulse of three periods
-     - @@DS_PULSE@@
+     - -108 mV (sf_cold), 18.7 mV (ff_hot)
      - macro bench, transistors
 
 A SLEEP pulse that is sampled high on three edges completes the entry, so
@@ -229,23 +229,23 @@ from the same CI run, each the worst of the five corners.
      - Value
      - Run and view
    * - VDDP at the wake
-     - @@DS_VDDP@@
+     - 0.020 mV (ff_hot)
      - macro bench, transistors
    * - Entry to VVSS within 10 mV of its level
-     - @@DS_VVSS_T@@
+     - 51.8 ms (ss_cold)
      - macro bench, transistors
    * - VVSS in deep sleep
-     - @@DS_VVSS@@
+     - 75 to 294 mV
      - macro bench, transistors
    * - Sequencer flip-flop changes with CLK stopped
-     - @@DS_FLOP@@
+     - 0
      - macro bench, transistors
    * - Pull-down's peak current in the wake window (CLK lifting the
        collapsed VDDP)
-     - @@DS_PDWAKE@@
+     - 2.18 uA (sf_cold)
      - macro bench, transistors
    * - Pull-down leakage awake
-     - @@DS_PDLEAK@@
+     - 2.8 pA (ff_hot)
      - macro bench, transistors
 
 Every ramp of VDDP and VVSS in the macro bench runs on a bounded time step:
@@ -253,15 +253,15 @@ under 50 ps for 50 ns after each edge of HDR_EN and FTR_EN, and through every
 sleep a step under 0.4% of the time since entry for the first microsecond and
 1% after it, so that no rail or storage node moves more than 10 mV in one
 step. The bench refuses a run that breaks either bound. The largest step in a
-ramp window was @@DS_STEP@@ and the largest move in one step asleep
-@@DS_MOVE@@ in the CI run.
+ramp window was 44.2 ps and the largest move in one step asleep
+4.66 mV in the CI run.
 
 5. Results against the specification
 ====================================
 
 The table gives every row of the specification with its figure. The figures
 come from `signoff run signoff/becwell.toml` run by `.ci/run` in a clean clone
-of commit ab979ed on 2026-12-24, which ended SIGNOFF PASS. The corners
+of commit c5b633d on 2026-12-25, which ended SIGNOFF PASS. The corners
 are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ff_hot (1.98 V, 70 C), sf_cold
 (1.62 V, 0 C) and fs_hot (1.62 V, 70 C). The transistor rows simulate the
 bitcell as extracted from its layout and the column's wire loads from the
@@ -291,7 +291,7 @@ violations, and minima for margins and slack.
    * - read_access
      - column.t_access_ns
      - 10 ns
-     - 2.99 ns (ss_cold)
+     - 3.09 ns (ss_cold)
      - transistors
    * - read_one_margin
      - column.read1_margin_mv
@@ -301,17 +301,17 @@ violations, and minima for margins and slack.
    * - read_one_margin_mismatch
      - column.read1_margin_mv
      - 300 mV
-     - 601 mV (ff_hot, 1.62 V, sample 8 of 10)
+     - 604 mV (ff_hot, 1.62 V, sample 9 of 10)
      - transistors
    * - retention_hnm
      - hold.hnm_mv
      - 120 mV
-     - 386 mV (sf_cold, sample 10 of 20)
+     - 386 mV (sf_cold, sample 6 of 20)
      - transistors
    * - sleep_current
      - sleep.i_sleep_na
      - 150 nA
-     - 0.296 nA (tt)
+     - 0.303 nA (tt)
      - transistors
    * - wake_time
      - macro.t_wake_ns
@@ -321,17 +321,17 @@ violations, and minima for margins and slack.
    * - read_energy
      - macro.read_energy_pj
      - 20 pJ
-     - 14.0 pJ (tt)
+     - 13.9 pJ (tt)
      - transistors
    * - clamp_settled
      - sleep.drift_mv
      - 5 mV
-     - 0.0052 mV (ss_cold)
+     - 0.0053 mV (ss_cold)
      - transistors
    * - model_agreement
      - model.read1_error_mv
      - 30 mV
-     - 2.82 mV (ff_hot, 1.98 V)
+     - 2.84 mV (ff_hot, 1.98 V)
      - model and transistors
    * - read_one_margin_512 (stretch)
      - model.read1_margin_512_mv
@@ -390,13 +390,13 @@ bitcell extracted, periphery schematic).
    * - Isolation NORs
      - 0.001
    * - Sequencer
-     - 0.096
+     - 0.100
    * - Power switch
-     - 0.003
+     - 0.005
    * - Host pins held high
      - 0.000
    * - Total
-     - 0.296
+     - 0.303
 
 The two stored values differ by under 0.1%. VVSS settles at 283 mV and VDDP,
 held by its pull-down, under 1 uV. Before the pull-down and the present
@@ -544,7 +544,7 @@ Setup slack is above 25 ns at both corners against the 40 ns period.
 SLEEP is timed against CLK as an input delay of 0.2 to 4.0 ns after the
 rising edge, both as data of the step register and as the power flip-flop's
 asynchronous set. The table below gives SLEEP's slack from the routed netlist
-(flow bench, @@FLOWRUN@@). SLEEP must not change from 1.85 ns to 0.16 ns
+(flow bench, sequencer_flow bench of the CI run of section 5). SLEEP must not change from 1.85 ns to 0.16 ns
 before a rising edge of CLK, the start set by setup at ss_100C_1v60 and the
 end by the set's removal at ff_n40C_1v95.
 
@@ -558,15 +558,15 @@ end by the set's removal at ff_n40C_1v95.
      - Recovery
      - Removal
    * - ss_100C_1v60
-     - @@SS_SETUP@@
-     - @@SS_HOLD@@
-     - @@SS_REC@@
-     - @@SS_REM@@
+     - 34.146 ns
+     - 1.119 ns
+     - 34.504 ns
+     - 0.702 ns
    * - ff_n40C_1v95
-     - @@FF_SETUP@@
-     - @@FF_HOLD@@
-     - @@FF_REC@@
-     - @@FF_REM@@
+     - 35.310 ns
+     - 0.461 ns
+     - 35.386 ns
+     - 0.356 ns
 
 9. Layout
 =========

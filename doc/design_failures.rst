@@ -154,7 +154,9 @@ The two scenarios now run as two ngspice processes, one after the other,
 because each holds about 2 GB and CI runs the five corners side by side
 (benches/macro.py). The main sequence solves with KLU. Over the same 420 ns
 KLU took the same 2436 time points and 9921 Newton iterations against 9923,
-and 195 s against 332 s in all, and over the whole sequence at tt no node
-but the host's capture flip-flops before their first clock edge moved by
-more than 0.7 mV. The second run keeps Sparse 1.3, because under KLU it had
+and 195 s against 332 s in all. Over the whole sequence at tt every figure
+of the first run kept its six printed digits, and the waveforms differed
+only on switching edges, by at most 69 mV on a capture flip-flop's output,
+apart from the capture flip-flops' arbitrary state before their first clock
+edge. The second run keeps Sparse 1.3, because under KLU it had
 taken over 41 minutes at tt, against 29.5 under Sparse, when it was stopped.

@@ -446,9 +446,21 @@ tree made for this review and not committed.
      - Macro bench at every corner (CI) and at every crossing of
        ``make crossings``. The bench as it stood before the bound, run here
        at ff_hot, 1.62 V, read 16 bits wrong (errors_2 = 16), the bench with
-       the bound read none at the same crossing (@@T1_NEW@@). With both
+       the bound read none at the same crossing (``doc/crossings.csv``, ff 70 C 1.62 V: errors_1 and errors_2 both 0, largest
+       ramp step 41.8 ps, largest move asleep 3.21 mV). With both
        bounds halved (25 ps, 0.2% and 0.5%) at the same crossing
-       (scratch run): @@T1_HALF@@.
+       (scratch run of the deck before it was split into two processes, which
+       simulates the same circuit) no bit was wrong. The wake time
+       (151.481 ns), the read energy (11.4627 pJ), VDDP and VVSS in the deep
+       sleep, the VDDP dip in the SLEEP pulse and Q's glitch kept every
+       printed digit, and every time moved by at most 5 ps (HDR_EN to ACC_EN
+       38.7302 against 38.7256 ns). The peaks of sub-nanosecond spikes moved
+       by more than their last digit: the lowest HDR_EN in the SLEEP pulse
+       -47.9 against -55.9 mV (an undershoot below 0 V), Q while isolated
+       2.89 against 3.52 mV, PCH_B in the wake 38.6 against 36.8 mV, and the
+       overlap charge at entry 0.0121 against 0.0114 fC. These peaks are
+       read on the run's own time points, so this part of T1 stays open on
+       the pending list.
    * - T2
      - HDR_EN and FTR_EN were ``power_on | ~sleep``. SLEEP rising just after
        the wake edge, or in the last 0.25 ns before an edge, pulled them low
@@ -475,7 +487,8 @@ tree made for this review and not committed.
        netlist, the 0.3 ns case only on the netlist). A further check fails a
        netlist that puts anything but buffers between the flip-flop and the
        enables. Macro bench: a SLEEP pulse of three periods while awake
-       (CI: @@T2_PULSE@@).
+       (CI: HDR_EN fell to -108 mV at sf_cold for under a nanosecond, the pull-down
+       stayed off and VDDP sagged by at most 18.7 mV at ff_hot).
    * - T3
      - The VDDP pull-down's gate driver matched the header's, so at every
        entry both conducted together for 5.8 to 7.4 ns (1.15 pC at ff,
@@ -487,9 +500,9 @@ tree made for this review and not committed.
        inverter's trip. The header gate's pull-up is widened to 2 um, so the
        header turns off within two nanoseconds at entry.
      - Macro bench at every corner (CI): overlap charge, the integral of the
-       smaller of the two currents, at entry @@T3_ENTRY@@ and at wake
-       @@T3_WAKE@@, and the pull-down's turn-on after HDR_EN falls
-       @@T3_TON@@. The old figure "pull-down current while the header turns
+       smaller of the two currents, at entry at most 0.82 fC (ff_hot) and at wake
+       at most 0.00012 fC, and the pull-down's turn-on after HDR_EN falls
+       1.58 ns (ff_hot) to 2.63 ns (ss_cold). The old figure "pull-down current while the header turns
        on" is the pull-down's peak current in the wake window,
        i_pulldown_wake_peak_ua, which CLK lifting the collapsed VDDP sets.
    * - T4
@@ -502,7 +515,9 @@ tree made for this review and not committed.
        gated by ISO holds each of SAE, WLEN_R, WLEN_W and WE low and LAT's
        driver input low.
      - Macro bench at every corner (CI), the highest excursion of each
-       enable in every wake: @@T4_CI@@. On a scratch copy at ff, 0 C, 1.98 V
+       enable in every wake: at most 15.4 mV (WE), 18.1 mV (SAE), 19.7 mV
+       (WLEN_W) and 34.7 mV (WLEN_R), all at ff_hot, 55.0 mV (PCH_B, tt) and
+       5.1 mV below VDDP for LAT. On a scratch copy at ff, 0 C, 1.98 V
        with the holds removed they reached 339 mV (WE), 303 mV (SAE),
        275 mV (WLEN_W) and 346 mV (WLEN_R).
    * - T8
@@ -529,9 +544,10 @@ tree made for this review and not committed.
        least one period later in every wake.
      - Macro bench, second run: a reset released together with SLEEP
        falling, then a read at 25 MHz (every corner, CI), and the time from
-       HDR_EN to ACC_EN in every wake: @@P6_CI@@. Without the level-set
+       HDR_EN to ACC_EN in every wake: at least 118.58 ns after the reset and
+       38.61 ns in the wakes at 25 MHz (sf_cold). Without the level-set
        flip-flop that time would be about 0 ns against the rails' settling of
-       @@P6_RAILS@@, so the first precharge would start on unsettled rails.
+       at most 24.9 ns (ss_cold), so the first precharge would start on unsettled rails.
    * - P7
      - Breakpoints every 25 to 50 ps across every ramp would cover VVSS's
        settling of tens of milliseconds.
@@ -540,7 +556,7 @@ tree made for this review and not committed.
        step bound that grows with the time since entry. The pacer costs
        about a third of the points of breakpoints, which restart the step
        from a tenth each time.
-     - CPU time a corner in section 6.
+     - Time of each bench at one corner, before and after, in section 6.
    * - S4
      - The input-latch race check could not fail, and a stored bit flipped in
        the wake ramp with the LAT gating removed.
@@ -551,8 +567,10 @@ tree made for this review and not committed.
        in both directions, and prints the time from the old row's WLEN_W
        falling below the row gate's threshold at the far end to the new
        row's later select line rising above it.
-     - Decoder bench at every corner (CI): @@S4_CI@@. ``make race-margin``
-       (``doc/race_margin.csv``): @@S4_RACE@@. The wake-ramp flip was not
+     - ``make race-margin`` (``doc/race_margin.csv``), the decoder bench at
+       ff_hot and at ff, 0 C, 1.98 V: gated 0.874 ns and 0.878 ns, ungated
+       0.140 ns and 0.157 ns. No row reads the decoder bench's figures, so
+       ``signoff run`` leaves it out of CI, as its report notes. The wake-ramp flip was not
        reproduced. On scratch copies at ff, 0 C, 1.98 V with the LAT gating
        removed, first 600 ns of the main sequence, no stored bit changed with
        the ISO holds removed and the step bound in place, with the holds
@@ -578,15 +596,22 @@ every run, failures included, and names the date of the run.
      - Result
    * - ``make crossings``
      - ``doc/crossings.csv``
-     - The column, hold and sleep benches at ss 70 C 1.62 V, ff 0 C
+     - The column, hold, sleep and macro benches at ss 70 C 1.62 V, ff 0 C
        1.62 V, ff 0 C 1.98 V, ff 70 C 1.62 V, fs 0 C 1.98 V and sf 70 C
-       1.62 V, and the macro bench at ff 0 C 1.98 V for the input-latch race.
-       Every column, hold and sleep run met its rows. The slowest access was
-       3.13 ns (ss 70 C 1.62 V), the least read-one margin 616 mV (ff 70 C
-       1.62 V), the least hold margin 439 mV (sf 70 C 1.62 V) and the
-       highest sleep current 11.4 nA (ff 70 C 1.62 V). The macro bench at ff 0 C 1.98 V read
-       every bit right, with 150.9 ns from SLEEP falling to the first correct
-       read and Q at most 21.4 mV while isolated.
+       1.62 V, run on 2026-12-25 with the step bound (24 runs, the macro
+       bench of commit d717ee5, whose only difference from the committed
+       bench is that its main sequence solved with Sparse 1.3). Every run
+       met its rows. The slowest access was 2.67 ns (ss 70 C 1.62 V), the
+       least read-one margin 616 mV (ff 70 C 1.62 V), the least hold margin
+       439 mV (sf 70 C 1.62 V) and the highest sleep current 11.5 nA (ff 70 C
+       1.62 V). The macro bench read every bit right at all six through
+       both runs and the deep sleep of 300 ms, with no sequencer flip-flop
+       changed while CLK was stopped. Its wake took 150.9 to 153.3 ns, HDR_EN
+       led ACC_EN by at least 38.6 ns against rails settled within 27.9 ns,
+       the largest step in a ramp window was 43.9 ps and the largest move in
+       one step asleep 4.19 mV (fs 0 C 1.98 V), VVSS settled within 10 mV of
+       its level 0.61 to 40.0 ms after entry, and Q stayed under 3.93 mV
+       while isolated.
    * - ``make sleep-curve``
      - ``doc/sleep_curve.csv``
      - Sleep current at 1.8 V and 0, 27, 37 and 70 C at tt, ss and ff, by
@@ -621,3 +646,42 @@ every run, failures included, and names the date of the run.
      - Draws the datasheet's curves from the tables above and from one
        macro run at tt. The committed wake curve comes from a macro run at
        tt on 2026-12-24 of the same main sequence.
+
+The table below gives the time of each bench at one corner before the step
+bound (CI run of commit 25418ca) and in the CI run of commit c5b633d, in
+which every bench shared the eight cores with the others. The macro bench's
+time is that of its two runs one after the other, the first in brackets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Bench at tt
+     - Before the bound
+     - With the bound (CI)
+   * - macro
+     - 850 s
+     - 3599 s (1231 s)
+   * - column
+     - not recorded
+     - 201 s
+   * - sleep
+     - 32 s
+     - 50 s
+   * - hold, one sample
+     - 3.7 s
+     - 12 s
+   * - decoder (``make race-margin`` only)
+     - no bench
+     - about 186 s
+   * - the whole of ``.ci/run``
+     - 1352 s (commit ab979ed)
+     - 4662 s
+
+The whole of ``.ci/run`` took 78 minutes, over the 45 minutes that CI is
+held to. The macro bench's five corners set it: each took 59 to 76 minutes,
+of which the second run, with its five ramp windows and two sleeps, took
+more than half. Its time points are set by the bound and by the solver itself
+through the ramps (design failure 10), and each costs about 0.1 s for the
+3,000 BSIM4 devices of the slice, a third of which are the host's 41
+flip-flops. This stays open.

@@ -105,8 +105,10 @@ column's total over the tile's 8 rows, divided by 8).
 
 The table below gives the specification's rows with their figures, from
 `signoff run signoff/becwell.toml` run by `.ci/run` in a clean clone of commit
-ab979ed on 2026-12-24, which ended SIGNOFF PASS (the whole of `.ci/run`
-took 1352 s). The
+c5b633d on 2026-12-25, which ended SIGNOFF PASS (the whole of `.ci/run`
+took 4662 s, over the 45 minutes that CI is held to, because of the
+macro bench's bounded steps; the design review's section 6 gives each bench's
+time). The
 transistor rows simulate bitcell10t as the netlist extracted from its layout,
 with the column bench's bitline and wordline wire loads taken from the
 extracted tile, while the other blocks are simulated from their schematics
@@ -122,15 +124,15 @@ current, energy, drift and violations, and minima for margins and slack.
 |--------------------------|-------------------------------|----------|----------------------------------|-----------|
 | function_typical         | macro.errors                  | 0 bits   | 0 (tt)                           | transistors |
 | function                 | macro.errors                  | 0 bits   | 0 (all five corners)             | transistors |
-| read_access              | column.t_access_ns            | 10 ns    | 2.99 (ss_cold; 0.97 at ff_hot)   | transistors |
+| read_access              | column.t_access_ns            | 10 ns    | 3.09 (ss_cold; 1.16 at ff_hot)   | transistors |
 | read_one_margin          | column.read1_margin_mv        | 300 mV   | 616 (ff_hot, 1.62 V)             | transistors |
-| read_one_margin_mismatch | column.read1_margin_mv        | 300 mV   | 601 (ff_hot, 1.62 V, sample 8)   | transistors |
-| retention_hnm            | hold.hnm_mv                   | 120 mV   | 386 (sf_cold, sample 10)         | transistors |
-| sleep_current            | sleep.i_sleep_na              | 150 nA   | 0.296 (tt)                       | transistors |
+| read_one_margin_mismatch | column.read1_margin_mv        | 300 mV   | 604 (ff_hot, 1.62 V, sample 9)   | transistors |
+| retention_hnm            | hold.hnm_mv                   | 120 mV   | 386 (sf_cold, sample 6)          | transistors |
+| sleep_current            | sleep.i_sleep_na              | 150 nA   | 0.303 (tt)                       | transistors |
 | wake_time                | macro.t_wake_ns               | 200 ns   | 153.2 (ss_cold)                  | transistors |
-| read_energy              | macro.read_energy_pj          | 20 pJ    | 14.0 (tt)                        | transistors |
-| clamp_settled            | sleep.drift_mv                | 5 mV     | 0.0052 (ss_cold)                 | transistors |
-| model_agreement          | model.read1_error_mv          | 30 mV    | 2.82 (ff_hot, 1.98 V; 0.67 at 1.62 V) | model and transistors |
+| read_energy              | macro.read_energy_pj          | 20 pJ    | 13.9 (tt)                        | transistors |
+| clamp_settled            | sleep.drift_mv                | 5 mV     | 0.0053 (ss_cold)                 | transistors |
+| model_agreement          | model.read1_error_mv          | 30 mV    | 2.84 (ff_hot, 1.98 V; 0.76 at 1.62 V) | model and transistors |
 | read_one_margin_512 (stretch) | model.read1_margin_512_mv | 100 mV  | 696 (ff_hot, 1.98 V)             | model     |
 | sequencer_bench          | sequencer_sim.failures        | 0        | 0                                | RTL and Yosys netlist |
 | sequencer_reset          | sequencer_sim.unknown_outputs | 0        | 0                                | RTL       |
@@ -161,45 +163,50 @@ sine on a capacitor whose phase a PWL source advances) holds the step under
 50 ps for 50 ns after every edge of HDR_EN and FTR_EN, and through every sleep
 under 0.4% of the time since entry for the first microsecond and 1% after it,
 so that no rail or storage node moves more than 10 mV in one step. The bench
-refuses a run that breaks either bound. Before the bound, the bench read 16
+refuses a run that breaks either bound. The two runs are two ngspice
+processes, one after the other, and the first solves with KLU, which takes
+the same steps as the default solver in about 60% of the time (Design
+failures, section 10). Before the bound, the bench read 16
 bits wrong at ff, 1.62 V, 70 C, all in one 0.83 ns step of a wake ramp
 (Design failures, section 9). In the CI run the largest step in a
-ramp window was @@R_STEP@@ and the largest move in one step asleep
-@@R_MOVE@@, and no bit was wrong at any corner.
+ramp window was 44.2 ps (tt) and the largest move in one step asleep
+4.66 mV (tt), and no bit was wrong at any corner.
 
 The switches are driven from one flip-flop that SLEEP low sets without a
-clock, so HDR_EN rose @@R_HDRACC@@ or more before ACC_EN in every wake at
-25 MHz, and @@R_HDRACC_RESET@@ before it when the reset was released with
-SLEEP low, against rails settled within @@R_RAILS@@ of HDR_EN rising
+clock, so HDR_EN rose 38.61 ns or more before ACC_EN in every wake at
+25 MHz, and 118.58 ns before it when the reset was released with
+SLEEP low, against rails settled within 24.9 ns (ss_cold) of HDR_EN rising
 (within 5% of VDD). While VDDP ramped, ISO held every periphery enable idle:
-the highest was @@R_EN@@. An nMOS pull-down holds VDDP at 0 V while the header
+the highest was 55.0 mV (PCH_B at tt, against 34.7 mV for WLEN_R and under 20 mV for WE, SAE and WLEN_W). An nMOS pull-down holds VDDP at 0 V while the header
 is off, and its gate waits for the header's gate, so the charge that flowed
-through both together was at most @@R_QENTRY@@ at entry and @@R_QWAKE@@ at
-wake, and the pull-down turned on @@R_TON@@ after HDR_EN fell. In the SLEEP
-pulse HDR_EN fell to @@R_PULSE_HDR@@ for under a nanosecond, since the entry
+through both together was at most 0.82 fC (ff_hot) at entry and 0.00012 fC at
+wake, and the pull-down turned on 1.58 to 2.63 ns after HDR_EN fell. In the SLEEP
+pulse HDR_EN fell to -108 mV (sf_cold) for under a nanosecond, since the entry
 completes and SLEEP falls right after it, the pull-down stayed off, and VDDP
-sagged by at most @@R_PULSE_DIP@@, no more than at an ordinary idle edge.
+sagged by at most 18.7 mV (ff_hot), no more than at an ordinary idle edge.
 
-In the deep sleep VVSS settled within 10 mV of its level @@R_VVSS_T@@ after
-entry at the slowest corner, at @@R_VVSS@@. VDDP was under @@R_VDDP@@ at the
+In the deep sleep VVSS settled within 10 mV of its level 51.8 ms after
+entry at the slowest corner, at 294 mV (ss_cold). VDDP was under 0.02 mV at the
 wake, and no sequencer flip-flop changed state while CLK was stopped. The
 bench counts such changes into macro.errors. In a scratch copy at tt with the
 pull-down removed, VDDP took 17 ms to fall under 50 mV, one sequencer
 flip-flop changed state with CLK stopped and one bit was read wrong, so the
-bench failed. The pull-down leaked at most @@R_PDLEAK@@ awake, and its peak
+bench failed. The pull-down leaked at most 2.8 pA (ff_hot) awake, and its peak
 current in the wake window, where CLK lifts the collapsed VDDP, was
-@@R_PDWAKE@@. With VDD fed through 5 Ohm and 2 nH with 100 pF of decoupling,
-the wake drew at most @@R_INRUSH@@ from the supply and drooped VDD by
-@@R_DROOP@@, the header itself carrying at most @@R_HDRPEAK@@. While isolated,
-Q stayed under @@R_QASLEEP@@ and the wordlines under @@R_WLASLEEP@@.
+2.18 uA (sf_cold). With VDD fed through 5 Ohm and 2 nH with 100 pF of decoupling,
+the wake drew at most 4.71 mA (ff_hot) from the supply and drooped VDD by
+24.5 mV, the header itself carrying at most 3.73 mA. While isolated,
+Q stayed under 4.28 mV and the wordlines under 0.05 mV.
 
 The decoder bench drives the real timing_ctrl, predecoder and two far-end
 row drivers from host flip-flops, writes one row and reads the next in both
 directions, and prints the race margin from the old row's WLEN_W falling
 below the row gate's threshold at the far end to the new row's later select
-line rising above it: at least @@R_RACE@@ in the CI run. With the LAT gating
-removed the margin stays positive, 0.14 ns at ff_hot (`make race-margin`), so
-the race cannot occur on this chain and the margin is printed, not judged.
+line rising above it. No row reads its figures, so `signoff run` leaves it
+out of CI (its report says so), and `make race-margin` runs it at ff_hot and
+at ff, 0 C, 1.98 V. The margin was at least 0.874 ns there, and with the LAT
+gating removed it stays positive, 0.140 ns at ff_hot, so the race cannot occur
+on this chain and the margin is printed, not judged.
 
 The sequencer's Icarus bench (`benches/sequencer_sim.py`) compares all six
 outputs with a model of the step table after every CLK edge and every input
@@ -238,10 +245,10 @@ encoding and the VDDP pull-down in place.
 | array, 2048 cells without the MR4 path | 0.168  |
 | MR4 path of the read ports             | 0.028  |
 | isolation NORs                         | 0.001  |
-| sequencer                              | 0.096  |
-| power switch                           | 0.003  |
+| sequencer                              | 0.100  |
+| power switch                           | 0.005  |
 | host pins held high                    | 0.000  |
-| total                                  | 0.296  |
+| total                                  | 0.303  |
 
 Storing 0 and storing 1 differ by under 0.1%, because the core is symmetric
 and the read port is dead with VDDP at 0 V. VVSS sat at 283 mV and VDDP under
