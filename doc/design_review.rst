@@ -649,7 +649,8 @@ every run, failures included, and names the date of the run.
 
 The table below gives the time of each bench at one corner before the step
 bound (CI run of commit 25418ca) and in the CI run of commit c5b633d, in
-which every bench shared the eight cores with the others. The macro bench's
+which every bench shared the eight cores with the others and with one or two
+simulations outside CI. The macro bench's
 time is that of its two runs one after the other, the first in brackets.
 
 .. list-table::
