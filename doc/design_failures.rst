@@ -160,3 +160,7 @@ only on switching edges, by at most 69 mV on a capture flip-flop's output,
 apart from the capture flip-flops' arbitrary state before their first clock
 edge. The second run keeps Sparse 1.3, because under KLU it had
 taken over 41 minutes at tt, against 29.5 under Sparse, when it was stopped.
+
+This is not yet a fix. The whole of CI still took 78 minutes, each macro
+corner 59 to 76 minutes, so the bench's cost stays open (design review,
+section 6).

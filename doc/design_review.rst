@@ -487,7 +487,8 @@ tree made for this review and not committed.
        netlist, the 0.3 ns case only on the netlist). A further check fails a
        netlist that puts anything but buffers between the flip-flop and the
        enables. Macro bench: a SLEEP pulse of three periods while awake
-       (CI: HDR_EN fell to -108 mV at sf_cold for under a nanosecond, the pull-down
+       (CI: HDR_EN fell to -108 mV at sf_cold and stayed under VDD/2 for 1.02 to
+       1.11 ns, read from the run's waveforms, the pull-down
        stayed off and VDDP sagged by at most 18.7 mV at ff_hot).
    * - T3
      - The VDDP pull-down's gate driver matched the header's, so at every

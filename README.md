@@ -181,7 +181,8 @@ the highest was 55.0 mV (PCH_B at tt, against 34.7 mV for WLEN_R and under 20 mV
 is off, and its gate waits for the header's gate, so the charge that flowed
 through both together was at most 0.82 fC (ff_hot) at entry and 0.00012 fC at
 wake, and the pull-down turned on 1.58 to 2.63 ns after HDR_EN fell. In the SLEEP
-pulse HDR_EN fell to -108 mV (sf_cold) for under a nanosecond, since the entry
+pulse HDR_EN fell to -108 mV (sf_cold) and stayed under VDD/2 for 1.02 to
+1.11 ns (read from the CI run's waveforms), since the entry
 completes and SLEEP falls right after it, the pull-down stayed off, and VDDP
 sagged by at most 18.7 mV (ff_hot), no more than at an ordinary idle edge.
 
