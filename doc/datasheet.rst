@@ -13,8 +13,8 @@ Becwell: 2 kb sleep-retention SRAM macro on SKY130
 Becwell stores 128 words of 16 bits in a 128 by 16 array of 10T cells, one
 word a row, on the SKY130 process with its 1.8 V devices. It is built for an
 ECG patch that sleeps for most of its life. In sleep every bit is kept at a
-fraction of a nanoampere at 27 C, and a correct read is ready within 200 ns of
-waking.
+fraction of a nanoampere at 27 C with CLK stopped, and a correct read is ready
+within 200 ns of waking.
 
 Each cell is a 6T latch with a four-nMOS read port (MR1 to MR4). In an
 unselected row MR4 holds the port's internal node near VDD whatever the cell
@@ -47,7 +47,9 @@ edge of CLK. The pins are listed below.
      - in
      - Clock, 10 to 25 MHz with 50% duty while awake. It may stop low from the
        second rising edge after SLEEP is sampled high, and must run again
-       before SLEEP falls.
+       before SLEEP falls. The sleep current of section 6 holds only with CLK
+       stopped, since a running clock switches the sequencer's flip-flops on
+       every edge.
    * - RST_N
      - in
      - Asynchronous reset, low. The macro starts asleep, and steps resume on

@@ -8,12 +8,12 @@ README.md          Becwell 2 kb sleep-retention SRAM macro
 
 Becwell is a 2 kb SRAM hard macro, 128 words of 16 bits, on SKY130 for an ECG
 patch that spends most of its life asleep. Every bit is kept in sleep at well
-under a nanoampere at 27 C, and a correct read is ready within 200 ns of waking. The
-10T cell has a four-nMOS read port (MR1 to MR4) that holds its internal node
-high in every unselected row, so the leakage into the read bitline does not
-depend on the stored data and the bitline needs no keeper. In sleep the
-periphery supply VDDP collapses, and a footer with a diode clamp lifts the
-array's ground VVSS a few hundred millivolts above VSS.
+under a nanoampere at 27 C with CLK stopped, and a correct read is ready within
+200 ns of waking. The 10T cell has a four-nMOS read port (MR1 to MR4) that
+holds its internal node high in every unselected row, so the leakage into the
+read bitline does not depend on the stored data and the bitline needs no
+keeper. In sleep the periphery supply VDDP collapses, and a footer with a diode
+clamp lifts the array's ground VVSS a few hundred millivolts above VSS.
 
 ## 1. Block diagram
 
@@ -48,7 +48,7 @@ edge of CLK.
 
 | Pin      | Dir | Function                                                         |
 |----------|-----|------------------------------------------------------------------|
-| CLK      | in  | clock, 10 to 25 MHz while awake; may stop low once asleep        |
+| CLK      | in  | clock, 10 to 25 MHz while awake; may stop low once asleep, and must be stopped for the sleep current of section 5 |
 | RST_N    | in  | asynchronous reset, low; the macro starts asleep                 |
 | SLEEP    | in  | sleep request, high; its fall turns the power switches on at once |
 | READY    | out | high while the macro is awake                                    |
