@@ -16,6 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import macro_check  # noqa: E402
+from macro_parts import METHOD  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "macro.sp")
 EXPECTED = os.path.join(ROOT, "benches", "macro_expected.csv")
@@ -28,12 +29,14 @@ EXPECTED = os.path.join(ROOT, "benches", "macro_expected.csv")
 # and 300 ms. Outside the paced windows its step may grow to 10 ms while CLK
 # is stopped, so it integrates with Gear, because the trapezoidal rule rings
 # at such steps, and sets gmin as low as the sleep and hold benches, so that
-# gmin adds no leakage of its own. It keeps Sparse 1.3, because at tt it took
-# 29.5 min of CPU time under it and over 41 min under KLU, both runs beside
-# other simulations.
+# gmin adds no leakage of its own. It keeps Sparse 1.3: over its first 200 ns
+# at tt (scratch runs side by side, with the earlier one-sine pacer), KLU took
+# the same 2667 time points in 586 s against 383 s at this gmin, and was
+# faster, 273 s, only at the default gmin of 1e-12 S. Each run's method is the
+# one its pacer is set for (macro_parts.METHOD).
 RUNS = {
-    1: (("option klu",), "tran 1n $&stop_1"),
-    2: (("option gmin=1e-16", "option method=gear"), "tran 1n $&stop_2 0 10m"),
+    1: (("option klu", f"option method={METHOD[1]}"), "tran 1n $&stop_1"),
+    2: (("option gmin=1e-16", f"option method={METHOD[2]}"), "tran 1n $&stop_2 0 10m"),
 }
 
 
@@ -76,7 +79,9 @@ def deck(template, includes, scenario):
         raise BenchError(f"{DECK} has {ends} .end cards, not one")
 
     options, analysis = RUNS[scenario]
-    control = [".control", "set wr_singlescale", "set wr_vecnames", *options, analysis,
+    # Times are written to 15 digits: at 10 digits a step 300 ms into the
+    # second run reads to the nearest 10 ps, so a 44.7 ps step read as 50 ps.
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", *options, analysis,
                f"wrdata macro_{scenario}.txt {' '.join(saved_vectors(template))}", ".endc", ".end"]
     return (title + "\n" + "".join(f'.include "{path}"\n' for path in includes) + body.rstrip() + "\n\n"
             + "\n".join(control) + "\n")

@@ -31,19 +31,28 @@ DEEP_SLEEP_NS = 300e6
 # which the step stays under RAMP_STEP_PS, and a sleep after it is paced so
 # that the step stays near a share of the time since entry: SETTLE_SHARE_EARLY
 # while VDDP collapses through the pull-down (a time constant of 15 to 40 ns)
-# and SETTLE_SHARE once only VVSS moves. A pacer, a sine on a capacitor whose
-# phase a PWL source advances, bounds the step by its truncation error, with
-# steps of up to 0.21 of its period in the macro bench, at a third of the
-# points of breakpoints every 50 ps, because the step restarts from a tenth
-# after every breakpoint. benches/macro_check.py refuses a run whose steps
-# break either bound.
+# and SETTLE_SHARE once only VVSS moves. A pacer, a sine and a cosine on two
+# capacitors whose phase a PWL source advances, bounds the step by its
+# truncation error. With the two in quadrature the bound hardly depends on the
+# phase, so the steps sit close under it: at most PACE_STEP_SHARE of the
+# period under the integration method of the scenario (largest steps seen in
+# a ramp window at tt, 42.9 ps at a period of 306 ps under the trapezoidal
+# rule and 44.9 ps at 466 ps under Gear). A lone sine bounded the step only
+# near its peaks of curvature, so its steps averaged under half the bound.
+# Breakpoints every 50 ps would cost three times the points, because the step
+# restarts from a tenth after every breakpoint. The pacer starts PACE_LEAD_NS
+# before each ramp window, because its first step from standing is longer
+# (48.1 ps at tt under the trapezoidal rule, against at most 44.9 ps after it).
+# benches/macro_check.py refuses a run whose steps break either bound.
 RAMP_WINDOW_NS = 50.0
 RAMP_STEP_PS = 50.0
 SETTLE_SHARE_EARLY = 0.004
 SETTLE_EARLY_NS = 1000.0
 SETTLE_SHARE = 0.01
-PACE_STEP_SHARE = 0.21
+METHOD = {1: "trap", 2: "gear"}
+PACE_STEP_SHARE = {"trap": 0.141, "gear": 0.097}
 PACE_MARGIN = 0.9
+PACE_LEAD_NS = 1.0
 SETTLE_SEGMENT = 1.5
 
 
@@ -233,15 +242,16 @@ def step_windows(cycles, times, end):
     return ramps, settles
 
 
-def pacer_phase(ramps, settles, fast_step_ps=RAMP_STEP_PS, scale=1.0):
-    """Corners (time in ns, phase in rad) of the pacer's phase. Within a ramp window the
-    phase turns at the rate that holds the step under fast_step_ps; through a settling
+def pacer_phase(ramps, settles, fast_step_ps=RAMP_STEP_PS, scale=1.0, step_share=PACE_STEP_SHARE["trap"]):
+    """Corners (time in ns, phase in rad) of the pacer's phase. Within a ramp window, from
+    PACE_LEAD_NS before it, the phase turns at the rate that holds the step under fast_step_ps; through a settling
     window, in segments that grow by SETTLE_SEGMENT, at the rate that holds it near its
-    share of the time since the switches turned off, times scale; elsewhere it stands."""
+    share of the time since the switches turned off, times scale; elsewhere it stands.
+    step_share is the largest step as a part of the period, under the run's method."""
     def period_ns(step_ns):
-        return step_ns * PACE_MARGIN / PACE_STEP_SHARE
+        return step_ns * PACE_MARGIN / step_share
 
-    spans = [(start, stop, period_ns(fast_step_ps * 1e-3)) for start, stop, _ in ramps]
+    spans = [(max(start - PACE_LEAD_NS, 0.0), stop, period_ns(fast_step_ps * 1e-3)) for start, stop, _ in ramps]
     for start, stop in settles:
         since = RAMP_WINDOW_NS
         while start + since < stop:
@@ -397,13 +407,13 @@ def stop_time(end_ns):
 
 
 def pacer_lines(windows):
-    """The pacer: a phase source a scenario, of which the B source takes the running
-    scenario's, so that the sine turns only in that scenario's windows. The other
-    scenario's few phase corners are breakpoints only."""
-    lines = ["* Step pacer. The phase of the running scenario turns the sine on Cpace",
-             "* fast in every ramp window and slowly through every sleep."]
+    """The pacer: a phase source a scenario, of which the B sources take the running
+    scenario's, so that the sine and cosine turn only in that scenario's windows. The
+    other scenario's few phase corners are breakpoints only."""
+    lines = ["* Step pacer. The phase of the running scenario turns the sine and cosine",
+             "* on Cpace and Cpace_q fast in every ramp window and slowly through every sleep."]
     for number, (ramps, settles) in windows.items():
-        corners = pacer_phase(ramps, settles)
+        corners = pacer_phase(ramps, settles, step_share=PACE_STEP_SHARE[METHOD[number]])
         points = [f"{time:.3f}n {phase:.4f}" for time, phase in corners]
         lines.append(f"Vpace_phase_{number} pace_phase_{number} 0 PWL({points[0]}")
         lines += [f"+ {' '.join(points[start:start + 6])}" for start in range(1, len(points), 6)]
@@ -413,6 +423,8 @@ def pacer_lines(windows):
         choice = f"({{scenario}} == {number} ? v(pace_phase_{number}) : {choice})"
     lines.append(f"Bpace pace 0 V = sin({choice})")
     lines.append("Cpace pace 0 1p")
+    lines.append(f"Bpace_q pace_q 0 V = cos({choice})")
+    lines.append("Cpace_q pace_q 0 1p")
     return lines
 
 

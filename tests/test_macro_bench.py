@@ -34,6 +34,9 @@ def test_each_deck_runs_its_own_scenario():
     assert [line for line in control(second) if line.startswith("tran")] == ["tran 1n $&stop_2 0 10m"]
     assert "option gmin=1e-16" in control(second) and "option gmin=1e-16" not in control(first)
     assert "option klu" in control(first) and "option klu" not in control(second)
+    assert "option method=trap" in control(first) and "option method=gear" in control(second)
+    # 15 digits resolve a 50 ps step at 300 ms; 10 digits read it to 10 ps
+    assert "set numdgt=15" in control(first) and "set numdgt=15" in control(second)
     assert control(first)[-1].startswith("wrdata macro_1.txt ")
     assert control(second)[-1].startswith("wrdata macro_2.txt ")
 

@@ -191,12 +191,15 @@ def test_ramp_windows_merge_and_settling_runs_to_the_wake():
 def test_pacer_rate_holds_the_step_in_ramps_and_sleeps():
     ramps = [(100.0, 150.0, "off")]
     settles = [(100.0, 100100.0)]
-    corners = macro_parts.pacer_phase(ramps, settles, fast_step_ps=50.0)
+    share, margin = macro_parts.PACE_STEP_SHARE["gear"], macro_parts.PACE_MARGIN
+    corners = macro_parts.pacer_phase(ramps, settles, fast_step_ps=50.0, step_share=share)
     rates = [(t0, (p1 - p0) / (t1 - t0)) for (t0, p0), (t1, p1) in zip(corners, corners[1:]) if t1 > t0]
-    share, margin = macro_parts.PACE_STEP_SHARE, macro_parts.PACE_MARGIN
-    # Still before the ramp, then the period whose steps stay under 50 ps
+    # Still before the ramp, then the period whose steps stay under 50 ps:
+    # 0.464 ns under Gear, whose largest step is 0.097 of the period
     assert rates[0][1] == 0.0
+    assert rates[1][0] == pytest.approx(100.0 - macro_parts.PACE_LEAD_NS)
     assert 2 * math.pi / rates[1][1] == pytest.approx(0.05 * margin / share, rel=1e-6)
+    assert 2 * math.pi / rates[1][1] == pytest.approx(0.4639, abs=1e-4)
     # Through the sleep each segment's step is a share of its start since the
     # edge: the early share until 1 us, the later one after
     for start, rate in rates[2:]:
@@ -215,3 +218,21 @@ def test_halved_bounds_double_the_pacer_rate():
     halved = macro_parts.pacer_phase(ramps, settles, 25.0, 0.5)
     assert [time for time, _ in halved] == [time for time, _ in normal]
     assert [phase for _, phase in halved] == pytest.approx([2 * phase for _, phase in normal])
+
+
+def test_each_method_turns_its_own_pacer_rate():
+    ramps, settles = [(0.0, 50.0, "on")], []
+    trap = macro_parts.pacer_phase(ramps, settles, step_share=macro_parts.PACE_STEP_SHARE["trap"])
+    gear = macro_parts.pacer_phase(ramps, settles, step_share=macro_parts.PACE_STEP_SHARE["gear"])
+    # Gear takes smaller steps for the same phase, so its phase turns more slowly
+    assert gear[-1][1] / trap[-1][1] == pytest.approx(0.097 / 0.141, rel=1e-6)
+    assert trap[-1][1] == pytest.approx(2 * math.pi * 50.0 / (0.05 * 0.9 / 0.141), rel=1e-6)
+
+
+def test_pacer_has_a_sine_and_a_cosine_of_the_running_scenario():
+    lines = macro_parts.pacer_lines({1: ([(0.0, 50.0, "on")], []), 2: ([(10.0, 60.0, "on")], [])})
+    sources = [line for line in lines if line.startswith("Bpace")]
+    assert sources[0].startswith("Bpace pace 0 V = sin(") and sources[1].startswith("Bpace_q pace_q 0 V = cos(")
+    assert sources[0].split("sin")[1] == sources[1].split("cos")[1]
+    assert "Cpace pace 0 1p" in lines and "Cpace_q pace_q 0 1p" in lines
+    assert set(macro_parts.METHOD) == set(macro_parts.SCENARIOS)
