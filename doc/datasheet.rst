@@ -147,10 +147,10 @@ bench, bitcell extracted, periphery schematic, run by `make datasheet`).
 
 .. image:: wake.png
 
-The wake figures of the CI run are given in the table below, each the worst
-of the five corners, with VDD fed through 5 Ohm and 2 nH and decoupled by
-100 pF. In the same runs Q stayed under 20.6 mV and the wordlines under 0.1 mV
-while isolated.
+The wake figures of the CI run of section 5 are given in the table below,
+each the worst of the five corners, with VDD fed through 5 Ohm and 2 nH and
+decoupled by 100 pF. In the same runs Q stayed under 5.19 mV and the
+wordlines under 0.05 mV while isolated.
 
 .. list-table::
    :header-rows: 1
@@ -163,16 +163,16 @@ while isolated.
      - 153.2 ns (ss_cold)
      - macro bench, CI run, transistors
    * - Peak supply current at wake
-     - 4.6 mA (ff_hot)
+     - 4.71 mA (ff_hot)
      - macro bench, CI run, transistors
    * - VDD droop at wake
-     - 24.1 mV (ff_hot)
+     - 24.5 mV (ff_hot)
      - macro bench, CI run, transistors
    * - VDDP and VVSS within 5% of VDD after HDR_EN rises
-     - 24.6 ns (ss_cold)
+     - 24.9 ns (ss_cold)
      - macro bench, CI run, transistors
    * - Header's own peak current at wake
-     - 3.8 mA (ff_hot)
+     - 3.73 mA (ff_hot)
      - macro bench, CI run, transistors
 
 In sleep an nMOS pull-down holds VDDP at 0 V. Its gate is NOR(HDR_EN,
@@ -197,7 +197,7 @@ periphery schematic), each the worst of the five corners.
      - 118.58 ns minimum (sf_cold)
      - macro bench, transistors
    * - Charge through header and pull-down together, at entry
-     - 0.82 fC (ff_hot)
+     - 0.92 fC (ff_hot)
      - macro bench, transistors
    * - Charge through header and pull-down together, at wake
      - 0.00012 fC (ff_hot)
@@ -206,13 +206,13 @@ periphery schematic), each the worst of the five corners.
      - 2.63 ns (ss_cold)
      - macro bench, transistors
    * - Highest enable while VDDP ramps (WE, SAE, WLEN_W, WLEN_R, PCH_B)
-     - 55.0 mV (PCH_B, tt)
+     - 61.4 mV (PCH_B, tt)
      - macro bench, transistors
    * - LAT below VDDP once VDDP has settled, before the access edge
      - 5.1 mV (ff_hot)
      - macro bench, transistors
    * - Lowest HDR_EN and VDDP dip in a SLEEP pulse of three periods
-     - -108 mV (sf_cold), 18.7 mV (ff_hot)
+     - -67.3 mV (ss_cold), 18.7 mV (ff_hot)
      - macro bench, transistors
 
 A SLEEP pulse that is sampled high on three edges completes the entry, so
@@ -234,7 +234,7 @@ from the same CI run, each the worst of the five corners.
      - 0.020 mV (ff_hot)
      - macro bench, transistors
    * - Entry to VVSS within 10 mV of its level
-     - 51.8 ms (ss_cold)
+     - 51.9 ms (ss_cold)
      - macro bench, transistors
    * - VVSS in deep sleep
      - 75 to 294 mV
@@ -255,15 +255,15 @@ under 50 ps for 50 ns after each edge of HDR_EN and FTR_EN, and through every
 sleep a step under 0.4% of the time since entry for the first microsecond and
 1% after it, so that no rail or storage node moves more than 10 mV in one
 step. The bench refuses a run that breaks either bound. The largest step in a
-ramp window was 44.2 ps and the largest move in one step asleep
-4.66 mV in the CI run.
+ramp window was 45.8 ps and the largest move in one step asleep
+5.31 mV in the CI run.
 
 5. Results against the specification
 ====================================
 
 The table gives every row of the specification with its figure. The figures
 come from `signoff run signoff/becwell.toml` run by `.ci/run` in a clean clone
-of commit c5b633d on 2026-12-25, which ended SIGNOFF PASS. The corners
+of commit 078603d on 2026-12-25, which ended SIGNOFF PASS. The corners
 are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ff_hot (1.98 V, 70 C), sf_cold
 (1.62 V, 0 C) and fs_hot (1.62 V, 70 C). The transistor rows simulate the
 bitcell as extracted from its layout and the column's wire loads from the

@@ -161,6 +161,60 @@ apart from the capture flip-flops' arbitrary state before their first clock
 edge. The second run keeps Sparse 1.3, because under KLU it had
 taken over 41 minutes at tt, against 29.5 under Sparse, when it was stopped.
 
-This is not yet a fix. The whole of CI still took 78 minutes, each macro
-corner 59 to 76 minutes, so the bench's cost stays open (design review,
+This was not yet a fix. The whole of CI still took 78 minutes, each macro
+corner 59 to 76 minutes. The claim above that the solver itself took steps
+near 20 ps was wrong (section 11).
+
+11. Pacer steps under half their bound
+======================================
+
+The CI run of commit 3d49642 did not finish within the CI's 7200 s, where
+the same run here had taken 62 minutes. Section 10 had put the cost on each
+time point, and said that through the wake ramps the solver's own error
+control already took steps near 20 ps. Scratch decks of the second run's
+first 200 ns at tt showed otherwise: 436 accepted time points without the
+pacer, 2667 with it, most of them in the 50 ns ramp window. There the steps
+averaged 21.2 ps under Gear, and at most 32 ps, against the bound of 50 ps.
+A lone sine bounds the step through its truncation error only where its
+third derivative is large. Near its peaks that bound lifts, so its period
+had to be set by the longest steps, and most steps were under half the
+bound.
+
+The pacer is now a sine and a cosine of the same phase, on two capacitors.
+One of the two always has at least 0.71 of its peak third derivative, so
+the bound hardly changes with the phase. Each run's pacer is set for its
+integration method: the largest step is 0.141 of the period under the
+trapezoidal rule and 0.097 under Gear. These shares come from scratch runs
+of the first ramp window at tt, whose largest steps were 42.9 ps and
+44.9 ps. The pacer starts 1 ns before each window, because its first step
+from standing was 48.1 ps. At tt the steps in every ramp window then
+averaged 39 ps (first run) and 36.6 ps (second run), and the two runs took
+10,370 and 15,381 time points (``signoff sim`` runs of the bench before the
+1 ns lead), against 12,491 and 24,071 in the CI run of 3d49642.
+
+Those runs also showed a fault in the check itself. ngspice wrote times to
+ten digits, so 300 ms into the second run they read to the nearest 10 ps,
+steps near 44.7 ps (as in the other windows) read as 50 ps, and the check
+refused both runs. The bench now writes times to fifteen digits. Apart from
+that, the run at ff, 1.62 V, 70 C, the crossing of section 9, read no bit
+wrong (errors_1 and errors_2 both 0), and at tt every time of the wake and
+the rails moved by at most 7 ps, the settling time of VVSS from 10,887 to
+10,891 us, and the read energy kept all six digits against the CI run of
+3d49642. The peaks of sub-nanosecond spikes moved more (lowest HDR_EN in the
+SLEEP pulse -48.9 against -75.3 mV, PCH_B in the wake 60.3 against
+55.0 mV), as the pending row review_t1 already says of such peaks.
+
+Over the first 21.8 us of the second run at tt (scratch decks, side by
+side), the new pacer took 11,598 time points, 49,174 Newton iterations and
+2566 s of CPU time, the one-sine pacer 17,633 points, 70,102 iterations and
+2934 s. The time fell by only 12.5%, because each iteration took longer
+(52 against 42 ms). Why was not looked into.
+
+The time of a run also depends on the machine's state. The one-sine deck's
+first 21.8 us, 17,633 of its 24,071 points, took 2934 s here beside two
+other runs, while the whole of that run had taken 30 minutes earlier the
+same day, in the CI run of 3d49642 beside seven other runs. ``.ci/run``
+now prints the machine's cores and memory, because ``signoff`` runs as many
+simulations at once as there are cores. With the new pacer ``.ci/run`` took 5459 s here (commit 078603d),
+longer than before because the machine was slower (design review,
 section 6).

@@ -487,8 +487,8 @@ tree made for this review and not committed.
        netlist, the 0.3 ns case only on the netlist). A further check fails a
        netlist that puts anything but buffers between the flip-flop and the
        enables. Macro bench: a SLEEP pulse of three periods while awake
-       (CI: HDR_EN fell to -108 mV at sf_cold and stayed under VDD/2 for 1.02 to
-       1.11 ns, read from the run's waveforms, the pull-down
+       (CI: HDR_EN fell to -67.3 mV at ss_cold and stayed under VDD/2 for 1.03 to
+       1.13 ns, read from the run's waveforms, the pull-down
        stayed off and VDDP sagged by at most 18.7 mV at ff_hot).
    * - T3
      - The VDDP pull-down's gate driver matched the header's, so at every
@@ -501,7 +501,7 @@ tree made for this review and not committed.
        inverter's trip. The header gate's pull-up is widened to 2 um, so the
        header turns off within two nanoseconds at entry.
      - Macro bench at every corner (CI): overlap charge, the integral of the
-       smaller of the two currents, at entry at most 0.82 fC (ff_hot) and at wake
+       smaller of the two currents, at entry at most 0.92 fC (ff_hot) and at wake
        at most 0.00012 fC, and the pull-down's turn-on after HDR_EN falls
        1.58 ns (ff_hot) to 2.63 ns (ss_cold). The old figure "pull-down current while the header turns
        on" is the pull-down's peak current in the wake window,
@@ -517,7 +517,7 @@ tree made for this review and not committed.
        driver input low.
      - Macro bench at every corner (CI), the highest excursion of each
        enable in every wake: at most 15.4 mV (WE), 18.1 mV (SAE), 19.7 mV
-       (WLEN_W) and 34.7 mV (WLEN_R), all at ff_hot, 55.0 mV (PCH_B, tt) and
+       (WLEN_W) and 34.7 mV (WLEN_R), all at ff_hot, 61.4 mV (PCH_B, tt) and
        5.1 mV below VDDP for LAT. On a scratch copy at ff, 0 C, 1.98 V
        with the holds removed they reached 339 mV (WE), 303 mV (SAE),
        275 mV (WLEN_W) and 346 mV (WLEN_R).
@@ -648,42 +648,54 @@ every run, failures included, and names the date of the run.
        macro run at tt. The committed wake curve comes from a macro run at
        tt on 2026-12-24 of the same main sequence.
 
-The table below gives the time of each bench at one corner before the step
-bound (CI run of commit 25418ca) and in the CI run of commit c5b633d, in
-which every bench shared the eight cores with the others and with one or two
-simulations outside CI. The macro bench's
-time is that of its two runs one after the other, the first in brackets.
+The table below gives the time of each bench at tt before the step bound
+(CI run of commit 25418ca), in the CI run of commit c5b633d, and in the CI
+run of commit 078603d with the two-phase pacer (design failure 11). In both
+CI runs every bench shared the eight cores with the others, and in that of
+c5b633d with one or two simulations outside CI. The macro bench's time is
+that of its two runs one after the other, the first in brackets.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 28 24 24 24
 
    * - Bench at tt
      - Before the bound
-     - With the bound (CI)
+     - One-sine pacer (CI)
+     - Two-phase pacer (CI)
    * - macro
      - 850 s
      - 3599 s (1231 s)
+     - 4414 s (1256 s)
    * - column
      - not recorded
      - 201 s
+     - 264 s
    * - sleep
      - 32 s
      - 50 s
+     - 86 s
    * - hold, one sample
      - 3.7 s
+     - 12 s
      - 12 s
    * - decoder (``make race-margin`` only)
      - no bench
      - about 186 s
+     - not run
    * - the whole of ``.ci/run``
      - 1352 s (commit ab979ed)
      - 4662 s
+     - 5459 s
 
-The whole of ``.ci/run`` took 78 minutes, over the 45 minutes that CI is
-held to. The macro bench's five corners set it: each took 59 to 76 minutes,
-of which the second run, with its five ramp windows and two sleeps, took
-more than half. Its time points are set by the bound and by the solver itself
-through the ramps (design failure 10), and each costs about 0.1 s for the
-3,000 BSIM4 devices of the slice, a third of which are the host's 41
-flip-flops. This stays open.
+The two-phase pacer takes 17% fewer time points in the first run and 36%
+fewer in the second at tt, but over the second run's first 21.8 us, run side
+by side, it saved only 12.5% of the CPU time (design failure 11). The CI run
+of 078603d was slower than that of c5b633d even so, because the machine was
+slower: the column, sleep and hold benches, which did not change, took up to
+1.7 times as long, and the tile's configuration 872 s against 322 s. The CI run of commit 3d49642, whose macro bench is that of
+c5b633d, took 62 minutes here and did not finish within 7200 s on the
+project's CI machine. The CI time stays over the 45 minutes that CI is held
+to. The macro bench's five corners set it, and each of its time points
+costs about 0.1 s for the 3,000 BSIM4 devices of the slice, a third of which
+are the host's 41 flip-flops. This stays open.

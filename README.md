@@ -105,8 +105,8 @@ column's total over the tile's 8 rows, divided by 8).
 
 The table below gives the specification's rows with their figures, from
 `signoff run signoff/becwell.toml` run by `.ci/run` in a clean clone of commit
-c5b633d on 2026-12-25, which ended SIGNOFF PASS (the whole of `.ci/run`
-took 4662 s, over the 45 minutes that CI is held to, because of the
+078603d on 2026-12-25, which ended SIGNOFF PASS (the whole of `.ci/run`
+took 5459 s, over the 45 minutes that CI is held to, because of the
 macro bench's bounded steps; the design review's section 6 gives each bench's
 time). The
 transistor rows simulate bitcell10t as the netlist extracted from its layout,
@@ -159,7 +159,8 @@ periods while awake and idle. Its second run leaves reset with SLEEP falling
 as RST_N rises, reads at 25 MHz, enters sleep from the active macro twice,
 wakes 20 us and then 300 ms after entry, and reads back every word written
 before. Every ramp of VDDP and VVSS runs on a bounded time step: a pacer (a
-sine on a capacitor whose phase a PWL source advances) holds the step under
+sine and a cosine on two capacitors, whose phase a PWL source advances, set
+for each run's integration method) holds the step under
 50 ps for 50 ns after every edge of HDR_EN and FTR_EN, and through every sleep
 under 0.4% of the time since entry for the first microsecond and 1% after it,
 so that no rail or storage node moves more than 10 mV in one step. The bench
@@ -169,24 +170,24 @@ the same steps as the default solver in about 60% of the time (Design
 failures, section 10). Before the bound, the bench read 16
 bits wrong at ff, 1.62 V, 70 C, all in one 0.83 ns step of a wake ramp
 (Design failures, section 9). In the CI run the largest step in a
-ramp window was 44.2 ps (tt) and the largest move in one step asleep
-4.66 mV (tt), and no bit was wrong at any corner.
+ramp window was 45.8 ps (sf_cold) and the largest move in one step asleep
+5.31 mV (tt), and no bit was wrong at any corner.
 
 The switches are driven from one flip-flop that SLEEP low sets without a
 clock, so HDR_EN rose 38.61 ns or more before ACC_EN in every wake at
 25 MHz, and 118.58 ns before it when the reset was released with
 SLEEP low, against rails settled within 24.9 ns (ss_cold) of HDR_EN rising
 (within 5% of VDD). While VDDP ramped, ISO held every periphery enable idle:
-the highest was 55.0 mV (PCH_B at tt, against 34.7 mV for WLEN_R and under 20 mV for WE, SAE and WLEN_W). An nMOS pull-down holds VDDP at 0 V while the header
+the highest was 61.4 mV (PCH_B at tt, against 34.7 mV for WLEN_R and under 20 mV for WE, SAE and WLEN_W). An nMOS pull-down holds VDDP at 0 V while the header
 is off, and its gate waits for the header's gate, so the charge that flowed
-through both together was at most 0.82 fC (ff_hot) at entry and 0.00012 fC at
+through both together was at most 0.92 fC (ff_hot) at entry and 0.00012 fC at
 wake, and the pull-down turned on 1.58 to 2.63 ns after HDR_EN fell. In the SLEEP
-pulse HDR_EN fell to -108 mV (sf_cold) and stayed under VDD/2 for 1.02 to
-1.11 ns (read from the CI run's waveforms), since the entry
+pulse HDR_EN fell to -67.3 mV (ss_cold) and stayed under VDD/2 for 1.03 to
+1.13 ns (read from the CI run's waveforms), since the entry
 completes and SLEEP falls right after it, the pull-down stayed off, and VDDP
 sagged by at most 18.7 mV (ff_hot), no more than at an ordinary idle edge.
 
-In the deep sleep VVSS settled within 10 mV of its level 51.8 ms after
+In the deep sleep VVSS settled within 10 mV of its level 51.9 ms after
 entry at the slowest corner, at 294 mV (ss_cold). VDDP was under 0.02 mV at the
 wake, and no sequencer flip-flop changed state while CLK was stopped. The
 bench counts such changes into macro.errors. In a scratch copy at tt with the
@@ -197,7 +198,7 @@ current in the wake window, where CLK lifts the collapsed VDDP, was
 2.18 uA (sf_cold). With VDD fed through 5 Ohm and 2 nH with 100 pF of decoupling,
 the wake drew at most 4.71 mA (ff_hot) from the supply and drooped VDD by
 24.5 mV, the header itself carrying at most 3.73 mA. While isolated,
-Q stayed under 4.28 mV and the wordlines under 0.05 mV.
+Q stayed under 5.19 mV and the wordlines under 0.05 mV.
 
 The decoder bench drives the real timing_ctrl, predecoder and two far-end
 row drivers from host flip-flops, writes one row and reads the next in both
