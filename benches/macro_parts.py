@@ -242,12 +242,13 @@ def step_windows(cycles, times, end):
     return ramps, settles
 
 
-def pacer_phase(ramps, settles, fast_step_ps=RAMP_STEP_PS, scale=1.0, step_share=PACE_STEP_SHARE["trap"]):
-    """Corners (time in ns, phase in rad) of the pacer's phase. Within a ramp window, from
-    PACE_LEAD_NS before it, the phase turns at the rate that holds the step under fast_step_ps; through a settling
-    window, in segments that grow by SETTLE_SEGMENT, at the rate that holds it near its
-    share of the time since the switches turned off, times scale; elsewhere it stands.
-    step_share is the largest step as a part of the period, under the run's method."""
+def pacer_phase(ramps, settles, fast_step_ps=RAMP_STEP_PS, scale=1.0, *, step_share):
+    """Corners (time in ns, phase in rad) of the pacer's phase. Within a ramp window,
+    from PACE_LEAD_NS before it, the phase turns at the rate that holds the step under
+    fast_step_ps; through a settling window, in segments that grow by SETTLE_SEGMENT,
+    at the rate that holds it near its share of the time since the switches turned
+    off, times scale; elsewhere it stands. step_share is the largest step as a part
+    of the period under the run's integration method (PACE_STEP_SHARE)."""
     def period_ns(step_ns):
         return step_ns * PACE_MARGIN / step_share
 

@@ -215,6 +215,6 @@ first 21.8 us, 17,633 of its 24,071 points, took 2934 s here beside two
 other runs, while the whole of that run had taken 30 minutes earlier the
 same day, in the CI run of 3d49642 beside seven other runs. ``.ci/run``
 now prints the machine's cores and memory, because ``signoff`` runs as many
-simulations at once as there are cores. With the new pacer ``.ci/run`` took 5459 s here (commit 078603d),
-longer than before because the machine was slower (design review,
-section 6).
+simulations at once as there are cores. With the new pacer ``.ci/run`` took
+5459 s here (commit 078603d), longer than before because the machine was
+slower (design review, section 6).

@@ -693,8 +693,9 @@ fewer in the second at tt, but over the second run's first 21.8 us, run side
 by side, it saved only 12.5% of the CPU time (design failure 11). The CI run
 of 078603d was slower than that of c5b633d even so, because the machine was
 slower: the column, sleep and hold benches, which did not change, took up to
-1.7 times as long, and the tile's configuration 872 s against 322 s. The CI run of commit 3d49642, whose macro bench is that of
-c5b633d, took 62 minutes here and did not finish within 7200 s on the
+1.7 times as long, and the tile's configuration 872 s against 322 s. The
+CI run of commit 3d49642, whose macro bench is that of c5b633d, took 62
+minutes here and did not finish within 7200 s on the
 project's CI machine. The CI time stays over the 45 minutes that CI is held
 to. The macro bench's five corners set it, and each of its time points
 costs about 0.1 s for the 3,000 BSIM4 devices of the slice, a third of which

@@ -214,8 +214,9 @@ def test_pacer_rate_holds_the_step_in_ramps_and_sleeps():
 
 def test_halved_bounds_double_the_pacer_rate():
     ramps, settles = [(0.0, 50.0, "on")], [(100.0, 10000.0)]
-    normal = macro_parts.pacer_phase(ramps, settles, 50.0, 1.0)
-    halved = macro_parts.pacer_phase(ramps, settles, 25.0, 0.5)
+    share = macro_parts.PACE_STEP_SHARE["gear"]
+    normal = macro_parts.pacer_phase(ramps, settles, 50.0, 1.0, step_share=share)
+    halved = macro_parts.pacer_phase(ramps, settles, 25.0, 0.5, step_share=share)
     assert [time for time, _ in halved] == [time for time, _ in normal]
     assert [phase for _, phase in halved] == pytest.approx([2 * phase for _, phase in normal])
 
