@@ -50,7 +50,7 @@ build/rtl/sequencer.spice: build/rtl/sequencer_synth.json scripts/netlist_spice.
 # ------------------------------------------------------------------------------
 # Drawn bitcell and tile, and the tile's picture
 # ------------------------------------------------------------------------------
-.PHONY: layout layout-png
+.PHONY: layout layout-png implant-check
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 layout:
@@ -58,6 +58,10 @@ layout:
 
 layout-png: layout
 	klayout -zz -r layout/tile_png.py -rd gds=build/gds/bitcell_tile.gds -rd png=doc/bitcell_tile.png
+
+# nsd.5a and psd.5a, which the sign-off's rule decks leave out
+implant-check: layout
+	$(LAYOUT_PYTHON) layout/implant_check.py build/gds/bitcell10t.gds build/gds/bitcell_tile.gds
 
 # ------------------------------------------------------------------------------
 # Full row decoder (committed, regenerated and compared by the tests)
@@ -100,7 +104,7 @@ signoff: setup all
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-test: unit signoff
+test: unit implant-check signoff
 
 # ------------------------------------------------------------------------------
 # Longer sweeps, outside CI, recorded under doc/ with their failures

@@ -581,6 +581,13 @@ writes. The tile passes the kit's KLayout and Magic rule decks and LVS, and
 its extracted netlist writes and reads checkerboard and inverse at all five
 corners (`signoff run signoff/tile.toml`, same CI run).
 
+Each cell's p-tap strip stops 0.135 um short of the cell's sides, so psdm
+encloses its ends by 0.135 um at the edge of the array and the strips of side
+neighbours are 0.27 um apart. Neither rule deck checks the enclosure of
+diffusion and taps by nsdm and psdm (nsd.5a and psd.5a, 0.125 um), so
+`make implant-check` checks it, and found no violation in the cell or the tile
+when run here on 2026-12-26.
+
 .. image:: bitcell_tile.png
 
 10. Not yet characterised

@@ -7,8 +7,8 @@ Design failures
 ===============
 
 Each failure below was seen in a simulation of the project's own benches or
-scratch decks while the first cut was built. The cause and the fix are given
-for each.
+scratch decks, or in a check of the drawn cells, while the first cut was
+built. The cause and the fix are given for each.
 
 
 1. Host pins fed the collapsed periphery
@@ -218,3 +218,19 @@ now prints the machine's cores and memory, because ``signoff`` runs as many
 simulations at once as there are cores. With the new pacer ``.ci/run`` took
 5459 s here (commit 078603d), longer than before because the machine was
 slower (design review, section 6).
+
+12. p-tap strips flush with the tile's sides
+============================================
+
+The p-tap strip along the top of each bitcell ran the full width of the cell,
+as far as its psdm. Inside the tile the strips of side neighbours merged, but
+at the sides of a lone cell and of the tile psdm enclosed the strip's ends by
+0 um against the 0.125 um of psd.5a, 2 places in the cell and 8 in the tile.
+Neither the kit's KLayout deck nor Magic's rules check this enclosure, so the
+sign-off's DRC passed both cells.
+
+The strip now stops 0.135 um short of each side, and ``make implant-check``
+(``layout/implant_check.py``) counts nsd.5a and psd.5a violations in both
+cells for ``make test``. On the strip drawn to the sides it finds the same 2
+and 8 places, a case of its unit tests. The extracted netlists of both cells
+did not change, and the sign-off's DRC and LVS pass as before.

@@ -67,6 +67,7 @@ TRACK_RWLB = (3.575, 3.805)
 TRACK_RWL  = (3.945, 4.175)
 RAIL_HALF  = 0.17
 SHIFT      = 0.245     # core and read port, right of the well gap
+TAP_INSET  = 0.135     # p-tap strip ends, in from the sides
 
 
 class Drawing:
@@ -80,8 +81,8 @@ class Drawing:
         self.cell.shapes(self.index[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     # Full cell width, never shifted
-    def span(self, layer, y1, y2, x1=0.0):
-        self.cell.shapes(self.index[layer]).insert(db.DBox(x1, y1, WIDTH, y2))
+    def span(self, layer, y1, y2, x1=0.0, x2=WIDTH):
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x1, y1, x2, y2))
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
@@ -147,9 +148,12 @@ def draw_bitcell(layout):
     d.box("diff", 0.315, N2_BOTTOM, 1.825, N2_TOP)
     d.box("diff", 2.32, N2_BOTTOM, 3.04, MR4_TOP)
 
-    # Taps: n-tap in the well, p-tap strip shared along the top edge
+    # Taps: n-tap in the well, p-tap strip shared along the top edge. The
+    # strip stops short of the sides, so that psdm encloses it by 0.135 um
+    # at the tile's edge (psd.5a) and side neighbours' strips stay 0.27 um
+    # apart (difftap.3).
     d.box("tap", 2.69, 1.83, 3.10, 2.16)
-    d.span("tap", HEIGHT - 0.125, HEIGHT + 0.125)
+    d.span("tap", HEIGHT - 0.125, HEIGHT + 0.125, x1=TAP_INSET, x2=WIDTH - TAP_INSET)
 
     # Gates of the access pair, up to their wordline contacts
     for gate, contact in ((G_AXQ, 0.375), (G_AXQB, 2.615)):

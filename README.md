@@ -82,7 +82,11 @@ The picture is made by `make layout-png` from the drawn tile.
 
 The tile passes the kit's KLayout and Magic rule decks and LVS, and its
 extracted netlist writes and reads checkerboard and inverse with no bit wrong
-at all five corners (`signoff run signoff/tile.toml`). The macro, column and
+at all five corners (`signoff run signoff/tile.toml`). Neither deck checks how
+far nsdm and psdm enclose diffusion and taps (nsd.5a and psd.5a, 0.125 um), so
+`make implant-check` checks both cells for it, and `make test` runs it. Each
+cell's p-tap strip stops 0.135 um short of the cell's sides for this, so the
+strips of side neighbours are 0.27 um apart. The macro, column and
 model benches simulate the extracted bitcell, and the column bench takes its
 bitline and wordline wire loads from the extracted tile while it runs. The
 hold and sleep benches hold hand copies of the cell's devices, whose widths
@@ -276,8 +280,9 @@ The main job, every bench at every corner of the locked limits:
 
     make signoff
 
-The tests, which are the unit tests of the project's own measurements followed
-by the main job, as CI runs them (`.ci/run` calls this command):
+The tests, which are the unit tests of the project's own measurements, the
+implant enclosure check of the drawn cells and the main job, as CI runs them
+(`.ci/run` calls this command):
 
     make test
 
@@ -300,7 +305,7 @@ The files are laid out as below.
 | Path                  | Content                                                        |
 |-----------------------|----------------------------------------------------------------|
 | `cells/`              | one hand-written SPICE subcircuit a block                      |
-| `layout/`             | klayout.db script of the bitcell and tile, and its picture     |
+| `layout/`             | klayout.db drawing and implant check of the cells, picture     |
 | `rtl/sequencer.sv`    | sleep and wake sequencer, synthesised onto sky130_fd_sc_hd     |
 | `benches/`            | ngspice decks, the macro bench's generator and its check        |
 | `signoff/`            | sign-off configuration, the locked limits and the pending list |
