@@ -2,15 +2,17 @@
 # implant_check.py          Implant enclosure of diffusion and taps
 # ==============================================================================
 # Neither the kit's KLayout deck nor Magic's rules check nsd.5a and psd.5a, so
-# this script checks them on the drawn cells. Butted junctions are refused,
-# not judged, because the rules exempt their butting edges.
+# this script checks them on the drawn cells. Diffusion under both implants
+# (a butted junction) is refused, not judged, because the rules exempt the
+# butting edge.
 
 import sys
 
 import klayout.db as db
 
-DIFF, TAP = (65, 20), (65, 44)
-IMPLANTS = {"nsd.5a": ("nsdm", (93, 44)), "psd.5a": ("psdm", (94, 20))}
+from bitcell_tile import LAYERS
+
+IMPLANTS = {"nsd.5a": "nsdm", "psd.5a": "psdm"}
 ENCLOSURE_UM = 0.125
 
 
@@ -18,8 +20,8 @@ class ImplantCheckError(Exception):
     pass
 
 
-def region(layout, cell, number):
-    index = layout.find_layer(*number)
+def region(layout, cell, name):
+    index = layout.find_layer(*LAYERS[name])
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index)).merged()
@@ -37,10 +39,10 @@ def violations(path):
         raise ImplantCheckError(f"{path}: {len(tops)} top cells, expected 1")
     cell = tops[0]
 
-    active = (region(layout, cell, DIFF) + region(layout, cell, TAP)).merged()
+    active = (region(layout, cell, "diff") + region(layout, cell, "tap")).merged()
     if active.is_empty():
         raise ImplantCheckError(f"{path}: no diffusion or tap to judge")
-    implants = {rule: region(layout, cell, number) for rule, (_, number) in IMPLANTS.items()}
+    implants = {rule: region(layout, cell, name) for rule, name in IMPLANTS.items()}
 
     # Every island under exactly one implant
     n_active = active.interacting(implants["nsd.5a"])
@@ -48,8 +50,9 @@ def violations(path):
     butted = n_active & p_active
     if not butted.is_empty():
         box = butted.bbox()
-        raise ImplantCheckError(f"{path}: butted junction at ({box.left * layout.dbu:g}, "
-                                f"{box.bottom * layout.dbu:g}) um is not judged")
+        raise ImplantCheckError(f"{path}: diffusion under both nsdm and psdm at "
+                                f"({box.left * layout.dbu:g}, {box.bottom * layout.dbu:g}) um "
+                                "is not judged")
     bare = active.not_interacting(implants["nsd.5a"]).not_interacting(implants["psd.5a"])
 
     found = {"implant": [polygon.bbox().center() for polygon in bare.each()]}
@@ -68,7 +71,7 @@ def report(path):
     name, found = violations(path)
     lines = []
     for rule, places in found.items():
-        what = (f"min. enclosure of diffusion or tap by {IMPLANTS[rule][0]}: {ENCLOSURE_UM} um"
+        what = (f"min. enclosure of diffusion or tap by {IMPLANTS[rule]}: {ENCLOSURE_UM} um"
                 if rule in IMPLANTS else "diffusion or tap under no implant")
         shown = ", ".join(f"({x:g}, {y:g})" for x, y in sorted(places)[:4])
         more = f" and {len(places) - 4} more" if len(places) > 4 else ""

@@ -2,26 +2,19 @@
 # test_implant_check.py          Implant enclosure check on small drawn cases
 # ==============================================================================
 
-import importlib.util
 import os
+import sys
 
 import klayout.db as db
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
 
+import bitcell_tile  # noqa: E402
+import implant_check  # noqa: E402
 
-def load(name, folder):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, folder, f"{name}.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-implant_check = load("implant_check", "layout")
-bitcell_tile = load("bitcell_tile", "layout")
-
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}
+LAYERS = bitcell_tile.LAYERS
 
 
 # ------------------------------------------------------------------------------
@@ -149,7 +142,7 @@ def test_butted_junction_refused(tmp_path):
     boxes = [("tap", (1.0, 1.0, 1.5, 1.5)), ("diff", (1.5, 1.0, 2.0, 1.5)),
              ("psdm", (0.875, 0.875, 1.5, 1.625)), ("nsdm", (1.5, 0.875, 2.125, 1.625))]
     path = draw(tmp_path / "c.gds", boxes)
-    with pytest.raises(implant_check.ImplantCheckError, match="butted"):
+    with pytest.raises(implant_check.ImplantCheckError, match="both nsdm and psdm"):
         implant_check.violations(path)
 
 

@@ -83,15 +83,13 @@ The picture is made by `make layout-png` from the drawn tile.
 The tile passes the kit's KLayout and Magic rule decks and LVS, and its
 extracted netlist writes and reads checkerboard and inverse with no bit wrong
 at all five corners (`signoff run signoff/tile.toml`). Neither deck checks how
-far nsdm and psdm enclose diffusion and taps (nsd.5a and psd.5a, 0.125 um), so
-`make implant-check` checks both cells for it, and `make test` runs it. Each
-cell's p-tap strip stops 0.135 um short of the cell's sides for this, so the
-strips of side neighbours are 0.27 um apart. The macro, column and
-model benches simulate the extracted bitcell, and the column bench takes its
-bitline and wordline wire loads from the extracted tile while it runs. The
-hold and sleep benches hold hand copies of the cell's devices, whose widths
-and lengths a unit test compares with the cell's schematic. The table
-below gives the metal capacitance of one cell of an interior column, from
+far nsdm and psdm enclose diffusion and taps (nsd.5a and psd.5a), so
+`make implant-check` checks both cells for it, and `make test` runs it. The
+macro, column and model benches simulate the extracted bitcell, and the column
+bench takes its bitline and wordline wire loads from the extracted tile while
+it runs. The hold and sleep benches hold hand copies of the cell's devices,
+whose widths and lengths a unit test compares with the cell's schematic. The
+table below gives the metal capacitance of one cell of an interior column, from
 `signoff extract signoff/tile.toml bitcell_tile` run here on 2026-12-24 (the
 column's total over the tile's 8 rows, divided by 8).
 
